@@ -25,7 +25,7 @@ save v(vdd) i(vdd)
 * Average over five clock periods after 300 ns of settling.
 tran 50p 500n
 meas tran supply_charge integ i(vdd) from=300n to=500n
-if length(time) < 100
+if length(time) lt 100
   echo "ERROR: transient stopped early"
   quit 1
 end
