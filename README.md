@@ -81,7 +81,7 @@ The project adds rows of its own, from the plan's budgets and its review.
 | latch wrong decisions (latch_decisions) | 0 max | 0 | 0 at every corner |
 | load coil Q at 2.14 and 5.25 GHz (coil_q_lo, coil_q_hi) | 9.5 to 10.5 | 10 and 10 | tt only |
 
-In the same run at tt, M1 carries 4.93 mA (gm 46.6 mS) and M2 2.95 mA (lna_block). F_add at 2.14 GHz is 0.083, of which the idle source gives 0.003, the idle coils 0.041 and the idle device 0.039 (nf_lo). The self-test row stands open because M1's gate bias returns with a time constant of about 110 ns after EN_LO rises, which the bench's 110 ns of settling does not cover at ss_cold and ss_hot (see `doc/design_notes.md`). The load's upper peak sits at 4.98 GHz (lna_block), 5 percent under the band.
+In the same run at tt, M1 carries 4.93 mA (gm 46.6 mS) and M2 2.95 mA (lna_block). F_add at 2.14 GHz is 0.083, of which the idle source gives 0.003, the idle coils 0.041 and the idle device 0.039 (nf_lo). The self-test row stands open because M1's gate bias returns with a time constant of about 110 ns after EN_LO rises, which the bench's 110 ns of settling does not cover at ss_cold and ss_hot (see the design notes, section Enables). The load's upper peak sits at 4.98 GHz (lna_block), 5 percent under the band.
 
 ## Use
 
@@ -96,7 +96,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-The sign-off run above took 6.0 minutes on 8 cores (41.7 CPU minutes), with signoff running benches side by side. Each bench's time at one corner, as seen in that run, is below. Under that load a bench runs somewhat slower than alone.
+The sign-off run above took 6.0 minutes on 8 cores (41.7 CPU minutes), with signoff running benches side by side. Each bench's time at one corner, as seen in that run, is below. Under that load a bench runs somewhat slower than alone. CI (`.ci/run` on a fresh clone with an empty HOME, on 2026-12-23) took 6.5 minutes, 43.4 CPU minutes.
 
 | Bench | Analysis | Time per corner |
 |---|---|---|
@@ -114,7 +114,7 @@ The sign-off run above took 6.0 minutes on 8 cores (41.7 CPU minutes), with sign
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, with its reason and measured figure. CI prints it. The design failures met so far, with cause and fix, are in `doc/design_notes.md`, and the review of the plan in `doc/design_review.rst`.
+`signoff/pending` lists every row and part that is not met or not built yet, with its reason and measured figure. CI prints it. The design failures met so far, with cause and fix, are in the design notes, and the review of the plan in the design review, both under doc/.
 
 ## Files
 
