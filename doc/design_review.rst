@@ -80,5 +80,5 @@ The plan was reviewed before design work by reading it against the specification
    * - R3
      - A self-test at -30 dBm shifts the detector by only a few millivolts, about 1.7 mV of margin each side at ss_hot against a 3 mV latch offset sigma.
      - serious
-     - The self-test power is -20 dBm per driven input. The tone-gain part of the function bench stays at -30 dBm. In this design the -30 dBm shift is larger than the square law gives, 38 to 50 mV at tt (``det`` at -30 dBm against the idle level of ``function``), but the -20 dBm step of 170 mV or more still leaves far more margin.
+     - The self-test power is -20 dBm per driven input. The tone-gain part of the function bench stays at -30 dBm. In this design the -30 dBm shift is larger than the square law gives, 38 to 50 mV at tt (``det`` at -30 dBm against the idle level of ``function``), and the -30 to -20 dBm step of 172 mV or more at tt (106 mV at ss_hot) leaves far more margin.
      - ``function`` (``selftest`` row).
