@@ -18,82 +18,58 @@ rs_lo src_lo rfin_lo 50
 vhi src_hi 0 sin(0 {amp*level*hi_on} 5.25e9 0)
 rs_hi src_hi rfin_hi 50
 
-* ENABLES, CLOCK AND THRESHOLD
-ven en_src 0 dc {vdd}
-ren_lo en_src en_lo 1k
-ren_hi en_src en_hi 1k
-vclk clk_src 0 dc 0
-rclk clk_src clk 50
-vvth vth_src 0 dc 0.6
-rvth vth_src vth 50
+.include $ROOT/benches/static_pins.inc
 
 .control
 set num_threads=1
 save v(rfout)
 
-* LOW BAND
-* The 50 ns window from 20 ns holds exactly 107 periods at 2.14 GHz.
-let k = 0
-while k lt 2
-  if k eq 0
-    alterparam level = 1
+* TONES
+* Band 0 is 2.14 GHz with a 50 ns window from 20 ns (107 periods), band 1 is
+* 5.25 GHz with a 40 ns window from 30 ns (210 periods). Each band runs at
+* -32 dBm and then at -22 dBm.
+let band = 0
+while band lt 2
+  if band eq 0
+    let freq = 2.14e9
+    let t_from = 20n
   else
-    alterparam level = 3.1623
+    alterparam lo_on = 0
+    alterparam hi_on = 1
+    let freq = 5.25e9
+    let t_from = 30n
   end
-  reset
-  tran 5p 70n
-  if length(time) lt 1000
-    echo "ERROR: low-band transient stopped early"
-    quit 1
+  set freq = "$&freq"
+  set t_from = "$&t_from"
+  let k = 0
+  while k lt 2
+    if k eq 0
+      alterparam level = 1
+    else
+      alterparam level = 3.1623
+    end
+    reset
+    tran 5p 70n
+    if length(time) lt 1000
+      echo "ERROR: transient of band $&band stopped early"
+      quit 1
+    end
+    let c = v(rfout)*cos(2*pi*$freq*time)
+    let s = v(rfout)*sin(2*pi*$freq*time)
+    meas tran ic integ c from=$t_from to=70n
+    meas tran is integ s from=$t_from to=70n
+    let amp_out = 2*sqrt(ic^2 + is^2)/(70n - $t_from)
+    set amp_{$&band}_{$&k} = "$&amp_out"
+    let k = k + 1
   end
-  let c = v(rfout)*cos(2*pi*2.14e9*time)
-  let s = v(rfout)*sin(2*pi*2.14e9*time)
-  meas tran ic integ c from=20n to=70n
-  meas tran is integ s from=20n to=70n
-  let amp_out = 2*sqrt(ic^2 + is^2)/50n
-  if k eq 0
-    set lo_small = "$&amp_out"
-  else
-    set lo_large = "$&amp_out"
-  end
-  let k = k + 1
-end
-
-* HIGH BAND
-* The 40 ns window from 30 ns holds exactly 210 periods at 5.25 GHz.
-alterparam lo_on = 0
-alterparam hi_on = 1
-let k = 0
-while k lt 2
-  if k eq 0
-    alterparam level = 1
-  else
-    alterparam level = 3.1623
-  end
-  reset
-  tran 5p 70n
-  if length(time) lt 1000
-    echo "ERROR: high-band transient stopped early"
-    quit 1
-  end
-  let c = v(rfout)*cos(2*pi*5.25e9*time)
-  let s = v(rfout)*sin(2*pi*5.25e9*time)
-  meas tran ic integ c from=30n to=70n
-  meas tran is integ s from=30n to=70n
-  let amp_out = 2*sqrt(ic^2 + is^2)/40n
-  if k eq 0
-    set hi_small = "$&amp_out"
-  else
-    set hi_large = "$&amp_out"
-  end
-  let k = k + 1
+  let band = band + 1
 end
 
 * FIGURES
-let lo_small = $lo_small
-let lo_large = $lo_large
-let hi_small = $hi_small
-let hi_large = $hi_large
+let lo_small = $amp_0_0
+let lo_large = $amp_0_1
+let hi_small = $amp_1_0
+let hi_large = $amp_1_1
 if (lo_small le 0) | (hi_small le 0)
   echo "ERROR: no output tone found"
   quit 1

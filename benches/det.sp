@@ -36,92 +36,81 @@ rvth vth_src vth 50
 .control
 set num_threads=1
 save v(xdut.det)
-set failed = 0
 
-* LOW BAND
-* Averages run over the last 42 periods of each segment (19.63 ns), and the
-* 42 periods before them must agree within 1 mV to prove the level settled.
-tran 20p 300n 0 20p
-let window = 42/2.14e9
-let seg = 150e-9
-let t1 = seg - window
-let t0 = seg - 2*window
-let t3 = 2*seg - window
-let t2 = 2*seg - 2*window
-let end_lo = 2*seg
-let lo30 = -1
-let lo30_early = -1
-let lo20 = -1
-let lo20_early = -1
-meas tran lo30 avg v(xdut.det) from=$&t1 to=$&seg
-meas tran lo30_early avg v(xdut.det) from=$&t0 to=$&t1
-meas tran lo20 avg v(xdut.det) from=$&t3 to=$&end_lo
-meas tran lo20_early avg v(xdut.det) from=$&t2 to=$&t3
-let stop = time[length(time)-1]
-if stop lt end_lo - 1e-12
-  echo "ERROR: low-band transient stopped early"
-  set failed = 1
+* BANDS
+* Band 0 is 2.14 GHz with 150 ns segments and 20 ps steps, band 1 is 5.25 GHz with
+* 160 ns segments and 10 ps steps. Averages run over the last 42 or 105 periods of
+* each segment (about 20 ns), and the same span before them must agree within 1 mV
+* to prove the level settled.
+let band = 0
+while band lt 2
+  if band eq 0
+    let freq = 2.14e9
+    let periods = 42
+    let seg = 150e-9
+    set tstep = 20p
+  else
+    alterparam lo_on = 0
+    alterparam hi_on = 1
+    reset
+    let freq = 5.25e9
+    let periods = 105
+    let seg = 160e-9
+    set tstep = 10p
+  end
+  let window = periods/freq
+  let t0 = seg - 2*window
+  let t1 = seg - window
+  let t2 = 2*seg - 2*window
+  let t3 = 2*seg - window
+  let t_end = 2*seg
+  set seg = "$&seg"
+  set t0 = "$&t0"
+  set t1 = "$&t1"
+  set t2 = "$&t2"
+  set t3 = "$&t3"
+  set t_end = "$&t_end"
+  tran $tstep $t_end 0 $tstep
+  let d30 = -1
+  let d30_early = -1
+  let d20 = -1
+  let d20_early = -1
+  meas tran d30 avg v(xdut.det) from=$t1 to=$seg
+  meas tran d30_early avg v(xdut.det) from=$t0 to=$t1
+  meas tran d20 avg v(xdut.det) from=$t3 to=$t_end
+  meas tran d20_early avg v(xdut.det) from=$t2 to=$t3
+  let stop = time[length(time)-1]
+  let t_end = $t_end
+  set failed_{$&band} = 0
+  if stop lt t_end - 1e-12
+    echo "ERROR: transient of band $&band stopped early"
+    set failed_{$&band} = 1
+  end
+  if (d30 le 0) | (d20 le 0) | (d30_early le 0) | (d20_early le 0)
+    echo "ERROR: det average of band $&band failed"
+    set failed_{$&band} = 1
+  end
+  if (abs(d30 - d30_early) gt 1e-3) | (abs(d20 - d20_early) gt 1e-3)
+    echo "ERROR: det of band $&band not settled"
+    set failed_{$&band} = 1
+  end
+  let step = (d30 - d20)*1e3
+  set step_{$&band} = "$&step"
+  set det30_{$&band} = "$&d30"
+  set det20_{$&band} = "$&d20"
+  let band = band + 1
 end
-if (lo30 le 0) | (lo20 le 0) | (lo30_early le 0) | (lo20_early le 0)
-  echo "ERROR: low-band det average failed"
-  set failed = 1
-end
-if (abs(lo30 - lo30_early) gt 1e-3) | (abs(lo20 - lo20_early) gt 1e-3)
-  echo "ERROR: low-band det not settled"
-  set failed = 1
-end
-let step_lo = (lo30 - lo20)*1e3
-set step_lo = "$&step_lo"
-set det_lo30 = "$&lo30"
-set det_lo20 = "$&lo20"
-set failed_lo = $failed
-
-* HIGH BAND
-alterparam lo_on = 0
-alterparam hi_on = 1
-reset
-tran 10p 320n 0 10p
-let window = 105/5.25e9
-let seg = 160e-9
-let t1 = seg - window
-let t0 = seg - 2*window
-let t3 = 2*seg - window
-let t2 = 2*seg - 2*window
-let end_hi = 2*seg
-let hi30 = -1
-let hi30_early = -1
-let hi20 = -1
-let hi20_early = -1
-meas tran hi30 avg v(xdut.det) from=$&t1 to=$&seg
-meas tran hi30_early avg v(xdut.det) from=$&t0 to=$&t1
-meas tran hi20 avg v(xdut.det) from=$&t3 to=$&end_hi
-meas tran hi20_early avg v(xdut.det) from=$&t2 to=$&t3
-let stop = time[length(time)-1]
-set failed = 0
-if stop lt end_hi - 1e-12
-  echo "ERROR: high-band transient stopped early"
-  set failed = 1
-end
-if (hi30 le 0) | (hi20 le 0) | (hi30_early le 0) | (hi20_early le 0)
-  echo "ERROR: high-band det average failed"
-  set failed = 1
-end
-if (abs(hi30 - hi30_early) gt 1e-3) | (abs(hi20 - hi20_early) gt 1e-3)
-  echo "ERROR: high-band det not settled"
-  set failed = 1
-end
-let step_hi = (hi30 - hi20)*1e3
 
 * FIGURES
-if $failed_lo = 0
-  echo "det_lo30_v = $det_lo30"
-  echo "det_lo20_v = $det_lo20"
-  echo "step_lo_mv = $step_lo"
+if $failed_0 = 0
+  echo "det_lo30_v = $det30_0"
+  echo "det_lo20_v = $det20_0"
+  echo "step_lo_mv = $step_0"
 end
-if $failed = 0
-  echo "det_hi30_v = $&hi30"
-  echo "det_hi20_v = $&hi20"
-  echo "step_hi_mv = $&step_hi"
+if $failed_1 = 0
+  echo "det_hi30_v = $det30_1"
+  echo "det_hi20_v = $det20_1"
+  echo "step_hi_mv = $step_1"
 end
 .endc
 .end

@@ -17,14 +17,7 @@ vtone2 tone 0 sin(0 {amp} 2.15e9 0)
 rs_lo src_lo rfin_lo 50
 rs_hi rfin_hi 0 50
 
-* ENABLES, CLOCK AND THRESHOLD
-ven en_src 0 dc {vdd}
-ren_lo en_src en_lo 1k
-ren_hi en_src en_hi 1k
-vclk clk_src 0 dc 0
-rclk clk_src clk 50
-vvth vth_src 0 dc 0.6
-rvth vth_src vth 50
+.include $ROOT/benches/static_pins.inc
 
 .options method=gear reltol=1e-4
 

@@ -19,14 +19,7 @@ vcal cal_src 0 dc 0 ac 1
 rcal cal_src cal 50 temp=-10.15
 rcal_load cal 0 1e9 noisy=0
 
-* ENABLES, CLOCK AND THRESHOLD
-ven en_src 0 dc {vdd}
-ren_lo en_src en_lo 1k
-ren_hi en_src en_hi 1k
-vclk clk_src 0 dc 0
-rclk clk_src clk 50
-vvth vth_src 0 dc 0.6
-rvth vth_src vth 50
+.include $ROOT/benches/static_pins.inc
 
 .control
 set num_threads=1

@@ -11,14 +11,7 @@ vp1 rfin_lo 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfin_hi 0 dc 0 ac 1 portnum 2 z0 50
 vp3 rfout 0 dc 0 ac 1 portnum 3 z0 50
 
-* ENABLES, CLOCK AND THRESHOLD
-ven en_src 0 dc {vdd}
-ren_lo en_src en_lo 1k
-ren_hi en_src en_hi 1k
-vclk clk_src 0 dc 0
-rclk clk_src clk 50
-vvth vth_src 0 dc 0.6
-rvth vth_src vth 50
+.include $ROOT/benches/static_pins.inc
 
 .control
 set num_threads=1

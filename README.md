@@ -42,7 +42,7 @@ The self-test power is -20 dBm into each driven input. The tester finds the idle
 
 ## Results
 
-Figures come from `signoff run signoff/wadband.toml` on 2026-12-23 (verdict SIGNOFF OPEN, every figure from the schematic), with the tt value from each bench's run at tt and the worst value over the four corners from the same run. The detector rows take 8 mismatch samples at each corner.
+Figures come from `signoff run signoff/wadband.toml` on 2026-12-23 (verdict SIGNOFF OPEN, every figure from the schematic), with the tt value from each bench's run at tt and the worst value over the four corners from the same run. The detector rows take 8 mismatch samples at each corner, and their figures are the least sample.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
