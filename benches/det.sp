@@ -38,8 +38,8 @@ set num_threads=1
 save v(xdut.det)
 
 * BANDS
-* Band 0 is 2.14 GHz with 150 ns segments and 20 ps steps, band 1 is 5.25 GHz with
-* 160 ns segments and 10 ps steps. Averages run over the last 42 or 105 periods of
+* Band 0 is 2.14 GHz with 150 ns segments, band 1 is 5.25 GHz with 160 ns segments,
+* both in 20 ps steps. Averages run over the last 42 or 105 periods of
 * each segment (about 20 ns), and the same span before them must agree within 1 mV
 * to prove the level settled.
 let band = 0
@@ -56,7 +56,7 @@ while band lt 2
     let freq = 5.25e9
     let periods = 105
     let seg = 160e-9
-    set tstep = 10p
+    set tstep = 20p
   end
   let window = periods/freq
   let t0 = seg - 2*window

@@ -16,23 +16,20 @@ iprobe 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-save all @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xm2.nsg13_lv_nmos[ids] @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xm1.nsg13_lv_nmos[gm] @n.xdut.xcore.xm2.nsg13_lv_nmos[gm]
-+ @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
+save all
 
 * OPERATING POINT
+* Device currents come from the source coils, and an effective gm from the 10 MHz ratio of source
+* current to gate-source voltage, so that the bench reads an extracted core too,
+* whose devices an extraction renumbers.
 op
-let i_m1_ma = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]*1e3
-let i_m2_ma = @n.xdut.xcore.xm2.nsg13_lv_nmos[ids]*1e3
-let i_m3_ma = @n.xdut.xcore.xm3.nsg13_lv_nmos[ids]*1e3
+let i_m1_ma = abs(i(l.xdut.xls1.lcoil))*1e3
+let i_m2_ma = abs(i(l.xdut.xls2.lcoil))*1e3
+let i_m3_ma = i_m1_ma + i_m2_ma
 let i_vdd_ma = -i(vdd)*1e3
-let gm_m1_ms = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm]*1e3
-let gm_m2_ms = @n.xdut.xcore.xm2.nsg13_lv_nmos[gm]*1e3
-let vds_m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds]
-let vdsat_m1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
-let vds_m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vds]
-let vdsat_m3 = @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
+let vds_m1 = v(xdut.xcore.x) - v(xdut.s_lo)
+let vds_m2 = v(xdut.xcore.x) - v(xdut.s_hi)
+let vds_m3 = v(out) - v(xdut.xcore.x)
 let v_out = v(out)
 let v_x = v(xdut.xcore.x)
 let v_vg_lo = v(xdut.xcore.vg_lo)
@@ -42,17 +39,26 @@ echo "i_m1_ma = $&i_m1_ma"
 echo "i_m2_ma = $&i_m2_ma"
 echo "i_m3_ma = $&i_m3_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
-echo "gm_m1_ms = $&gm_m1_ms"
-echo "gm_m2_ms = $&gm_m2_ms"
 echo "vds_m1 = $&vds_m1"
-echo "vdsat_m1 = $&vdsat_m1"
+echo "vds_m2 = $&vds_m2"
 echo "vds_m3 = $&vds_m3"
-echo "vdsat_m3 = $&vdsat_m3"
 echo "v_out = $&v_out"
 echo "v_x = $&v_x"
 echo "v_vg_lo = $&v_vg_lo"
 echo "v_vg_hi = $&v_vg_hi"
 echo "v_vbn = $&v_vbn"
+
+* EFFECTIVE TRANSCONDUCTANCE
+ac lin 1 1e7 1e7
+let gm_eff_m1_ms = 1e3*mag(i(l.xdut.xls1.lcoil))/mag(v(xdut.xcore.g1) - v(xdut.s_lo))
+echo "gm_eff_m1_ms = $&gm_eff_m1_ms"
+alter vlo ac=0
+alter vhi ac=1
+ac lin 1 1e7 1e7
+let gm_eff_m2_ms = 1e3*mag(i(l.xdut.xls2.lcoil))/mag(v(xdut.xcore.g2) - v(xdut.s_hi))
+echo "gm_eff_m2_ms = $&gm_eff_m2_ms"
+alter vlo ac=1
+alter vhi ac=0
 
 * PORT MATCH
 sp lin 1 2.14e9 2.14e9
