@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks venv pytest signoff test clean
+.PHONY: all sim blocks crossings selftest-mismatch venv pytest signoff test clean
 
 all: sim
 
@@ -18,6 +18,16 @@ blocks:
 	signoff sim signoff/wadband.toml lna_block --corner tt
 	signoff sim signoff/wadband.toml buffer_block --corner tt
 	signoff sim signoff/wadband.toml latch_block --corner tt
+
+# CROSSING CORNERS, OUTSIDE CI
+crossings:
+	$(PYTHON) scripts/sweep.py
+
+# SELF-TEST WITH MISMATCH, OUTSIDE CI
+selftest-mismatch:
+	$(PYTHON) scripts/sweep.py --config mismatch/selftest.toml --corners tt,ss_cold \
+	  --bench function --bench function_single --samples 8 --workers 2 --jobs 3 \
+	  --output doc/selftest_mismatch.md --title "Self-test with mismatch" --target selftest-mismatch
 
 # PROJECT TESTS
 $(VENV)/bin/pytest:
