@@ -11,8 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Shortest bench of each block, then the enable bench, whose failure broke the self-test at a crossing before
+# The two self-test benches (first, as they take longest), since a slow enable once
+# broke the self-test at three of the crossings, then the shortest bench of each
+# block and the enable bench
 CROSSING_BENCHES = [
+    "function", "function_single",
     "sp", "ports", "nf_lo", "nf_hi", "stab", "ringdown", "startup", "open_enables",
     "lna_block", "buffer_block", "latch_block", "large_signal", "enable",
 ]
