@@ -156,8 +156,11 @@ end
 * bisection steps leave the latch near balance, and trapezoidal steps stalled there
 * at ff_cold ("timestep too small" at node x, 105.6 ns into the thirteenth run).
 * Gear at the default reltol stalled the same way in one mismatch sample at ss_cold,
-* so the search runs at reltol 1e-4, and the runs after it return to 1e-3.
-option method=gear reltol=1e-4
+* so the search runs at reltol 1e-4, and the runs after it return to 1e-3. At
+* reltol 1e-4 another sample at ss_cold stalled at node lg_lo, 105.8 ns into the
+* seventh run; a gmin of 1e-11 S (the default 1e-12 S) carried it through, with
+* V_flip 0.06 mV from a run with 20 ps steps at most, so the search keeps that gmin.
+option method=gear reltol=1e-4 gmin=1e-11
 save v(dec) v(xdut.det)
 alter @venv_lo[pwl] = [ 0 0 1 0 ]
 alter @venv_hi[pwl] = [ 0 0 1 0 ]
@@ -184,7 +187,7 @@ while k lt 13
   let det_idle = det_now
   let k = k + 1
 end
-option reltol=1e-3
+option reltol=1e-3 gmin=1e-12
 let flip = (low + high)/2
 if (flip lt 0.41) | (flip gt 0.89)
   echo "ERROR: DEC never flipped in the idle search"

@@ -34,10 +34,12 @@ def read_config(path):
     return corners, benches
 
 
-def run_bench(config, bench, corners, schematic, jobs, samples):
-    """Run one bench at every corner in one signoff command, corners side by side."""
+def run_bench(target, config, bench, corners, schematic, jobs, samples):
+    """Run one bench at every corner in one signoff command, corners side by side.
+
+    Each record's runs have a folder of their own, so two records can run at once."""
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners), "-j", str(jobs),
-               "--out", f"build/signoff/sweep_{bench}"]
+               "--out", f"build/signoff/sweep_{target}_{bench}"]
     if schematic:
         command.append("--schematic")
     if samples:
@@ -152,7 +154,7 @@ def main():
     names = [corner["name"] for corner in corners]
     commit = commit_name()
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        results = dict(pool.map(lambda bench: run_bench(args.config, bench, names, args.schematic, args.jobs, args.samples), benches))
+        results = dict(pool.map(lambda bench: run_bench(args.target, args.config, bench, names, args.schematic, args.jobs, args.samples), benches))
     missed, failed = write_report(args, results, corners, benches, commit)
     print(f"{args.output}: {len(missed)} rows not met, {len(failed)} runs failed")
     return 1 if failed else 0
