@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked limits, with the cases worked by hand. A second reading of the plan added three cases (R1 to R3). Each row below gives the failing case, its severity, what we changed and the run or test that covers it. A run named here is a bench of ``signoff/wadband.toml``; its figures are in the README's results table, from the run named there.
+The plan was reviewed before design work by reading it against the specification and the locked limits, with the cases worked by hand. A second reading of the plan added three cases (R1 to R3). The first cut on transistors was then read as netlists and run one bench at one corner at a time, with the supply, enables and signal levels a user would apply, and that review added findings 12 to 22. Each row below gives the failing case, its severity, what we changed and the run or test that covers it. A run named here is a bench of ``signoff/wadband.toml``; its figures are in the README's results table, from the run named there.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading it against the specification
      - S21 fell under 8 dB at ss_hot: an rsil gm-setting resistor lowers every gm by 26 percent there, and MIM spread detunes the load.
      - serious
      - rppd as the gm-setting resistor, 14 dB typical S21, loaded Q of 5 or less at each load peak.
-     - ``sp`` at every corner (``s21_lo``, ``s21_hi``), and ``lna_block`` at every corner for the loaded Q of each peak (the project's rows ``loaded_q_lo`` and ``loaded_q_hi``). The crossing run with typical transistors and wcs and bcs passives is not run yet and is listed as open.
+     - ``sp`` at every corner (``s21_lo``, ``s21_hi``), and ``lna_block`` at every corner for the loaded Q of each peak (the project's rows ``loaded_q_lo`` and ``loaded_q_hi``). The crossing runs with typical transistors and wcs and bcs passives met both rows (crossing runs record, 2026-12-24).
    * - 4
      - The detector step fell under 20 mV at ss_hot, because it follows the square of the gain loss of finding 3.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reading it against the specification
      - A PMOS-input StrongARM could not compare the detector at ss_cold (0.45 V of VSG against a 0.57 V threshold).
      - serious
      - NMOS input pair with a clocked tail, VTH range 0.45 to 0.85 V, latch clock at 25 MHz or less.
-     - ``latch_block`` at every corner (the project's row ``latch_decisions``), and ``function`` at every corner (``selftest`` row, ss_cold included, which stands open for the LO enable settling).
+     - ``latch_block`` at every corner (the project's row ``latch_decisions``), and ``function`` and ``function_single`` at every corner (``selftest`` and ``selftest_single`` rows, ss_cold included).
    * - 6
      - A detector pad would shift the detector by 40 mV through a meter and stretch settling to 2.6 us through tester capacitance.
      - serious
      - The detector output stays an inner node. The tester finds the idle level through the latch with RF off.
-     - ``function``, which runs the sequence with RF on and off.
+     - ``function`` and ``function_single``, which run the sequence with RF off, with both tones and with each tone alone.
    * - 7
      - The output follower clipped at about -25 dBm per tone with both bands on at ss_cold.
      - serious
@@ -56,17 +56,17 @@ The plan was reviewed before design work by reading it against the specification
      - M1's VDS at ss_cold is about 0.29 V, not 0.35 V.
      - minor
      - Figure restated. It keeps 0.15 V above VDSAT.
-     - The operating-point print of the crossing run at ss_cold, not run yet and listed as open.
+     - The operating-point print of ``lna_block`` in the crossing runs, where M1's VDS is 0.34 V at ss, -20 C and 1.08 V with bcs passives (crossing runs record, 2026-12-24).
    * - 10
      - Open EN pins would float and leave a band half on.
      - minor
      - Weak pull-downs on EN_LO and EN_HI.
-     - An operating-point case with EN_HI open in the crossing runs, not run yet and listed as open.
+     - ``open_enables`` at every corner and in the crossing runs, with EN_LO, EN_HI and both left open (the project's rows ``open_hi_m2_off``, ``open_lo_m1_off`` and ``supply_both_open``).
    * - 11
      - The sign-off run needs 70 to 85 CPU minutes.
      - minor
-     - Each bench within its CPU budget, and the function bench's RF-rate span under 3 us.
-     - The CI time written in the README.
+     - Each bench within its CPU budget, and the self-test split into two benches of about half the RF span each.
+     - The run time written in the README.
    * - R1
      - Swapped enables, or an EN_HI that never turns M2 off, pass every row: the selectable noise run reads a penalty of 0 dB or a strongly negative one, and a self-test with both tones or none scores zero errors.
      - serious
@@ -82,3 +82,58 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The self-test power is -20 dBm per driven input. The tone-gain part of the function bench stays at -30 dBm. In this design the -30 dBm shift is larger than the square law gives, 38 to 50 mV at tt (``det`` at -30 dBm against the idle level of ``function``), and the -30 to -20 dBm step of 172 mV or more at tt (106 mV at ss_hot) leaves far more margin.
      - ``function`` (``selftest`` row).
+   * - 12
+     - With 1 nH and 0.1 to 0.2 ohm in series with VDD, mu fell to -0.28 to -0.31 at 6.5 to 6.8 GHz (tt, ff_cold) and a 0.2 pC kick on RFOUT grew from 156 to 358 mV pp within 30 ns at ff_cold. M3's gate, the load and the follower all returned to the VDD pin with no bypass, and the stability row met only because every bench fed VDD from an ideal source.
+     - serious
+     - M3's gate on its own node vg3 (10 kohm rppd from VDD, 10 pF MIM to VSS) and a damped on-chip bypass (two 5 pF MIMs, each with 10 ohm of rsil). The stab bench feeds VDD through the lead and prints the least mu above 1 GHz as well, since the 0.1 GHz end reads near 1 wherever the inputs are DC blocked.
+     - ``stab`` at every corner with 1 nH and 0.1 or 0.2 ohm (``stability`` and the project's row ``stability_above_1g``), and ``ringdown`` at every corner (the project's row ``ring_down``).
+   * - 13
+     - After EN_LO rose, M1's gate was 136 to 253 mV short of its final value 110 to 190 ns later at ss_cold, because the 36 uA mirror recharged about 4.7 pC through the 20 kohm feed. Enable time was no product figure.
+     - serious
+     - The DC block and decoupling stay charged while a band is off (only the gate is held low), a transmission gate driven by an RC one-shot precharges the gate after the enable rises, and the mirror references are stronger. Enable time is measured per band and sets the self-test's settling time with a factor of two.
+     - ``enable`` at every corner (the project's rows ``enable_lo``, ``enable_hi`` and ``wake_lo``), and ``function`` at every corner (``selftest``).
+   * - 14
+     - VTH 10 mV below the idle level let a part with S21 near 7 dB pass the self-test.
+     - serious
+     - The threshold below the idle level is the detector shift of a band at the S21 limit at the test power, plus a 2 mV guard. A planted coil fault drops the 2.14 GHz band under 8 dB at every corner and must fail the self-test.
+     - ``function`` at every corner (``selftest``), ``large_signal`` (the rows ``limit_shift_lo`` and ``limit_shift_hi``) and the planted fault ``lo_degeneration_tenfold``, which must fail ``selftest``.
+   * - 15
+     - With both tones at -20 dBm at ff_cold the load node peaked at 1.97 V on a 1.32 V supply and the detector fell to 0.09 V, out of its law and under the latch's range.
+     - serious
+     - A capacitive attenuator of 0.61 ahead of the detector and a test power of -30 dBm per input. The node's peak is held to the kit's 1.6 V rating of the thin-oxide devices.
+     - ``large_signal`` at ff_cold (the project's rows ``test_node_peak`` and ``test_m3_vds``) and at every corner (``test_det_level``, detector level inside 0.45 to 0.85 V).
+   * - 16
+     - With mismatch the latch offset reached 3.7 mV sigma at tt and 4.8 mV at ss_cold, the bench took the idle level from the operating point, and a compare that failed to regenerate read as right.
+     - serious
+     - The function bench finds the idle level through the latch by bisecting VTH, which cancels the offset, and puts a forced compare of the other sign before every judged one, so a held DEC reads as wrong.
+     - ``latch_offset`` with 8 mismatch samples (the project's rows ``latch_offset`` and ``latch_memory``), and ``function`` at every corner. ``make selftest-mismatch`` (both self-test benches, nominal and 8 samples at tt and ss_cold, on the schematic, 2026-12-24, commit 89f11e1) made no wrong decision in any run. The latch offsets through the calibration reached -11.3 to 18.5 mV, and the smallest margin was 7.89 mV (the self-test with mismatch record).
+   * - 17
+     - The upper load peak sat at 4.87 to 5.10 GHz and the LO input match near 2.25 GHz, and extraction would pull both lower.
+     - minor
+     - The coils and load capacitors were re-centred on a first extraction of a drawn core (design notes, section Drawn core). Until the core is drawn, the core's schematic carries estimated wire loads, and there the load's peaks sit at 2.21 and 5.34 GHz at tt (``lna_block``).
+     - ``sp``, ``nf_lo``, ``nf_hi`` and ``lna_block`` at every corner on the schematic. The rows are to be judged on the drawn core's extraction, with the core's own configuration (``nf_lo`` on the core alone), which is open (core_layout and core:spec:nf_lo in the open list).
+   * - 18
+     - The LO mirror's reference was one finger against M1's 96, and its ratio fell from 94 to 79 at ss_cold because the reference sat at 0.66 V VDS against M1's 0.37 V.
+     - minor
+     - Four of M1's 4 um fingers as the LO reference and two of M2's as the HI reference, each under a replica cascode gated by vg3, to be placed among their devices' fingers when the core is drawn. The constant-gm pair has four times the area.
+     - The project's rows ``s21_lo_mismatch``, ``s21_hi_mismatch`` and ``nf_lo_mismatch`` (8 samples at every corner).
+   * - 19
+     - The start-up bench counted from a fixed 3.9 mA, close to the 4.53 mA that the core draws at ss_cold.
+     - minor
+     - It counts from half of the run's own final current.
+     - ``startup`` at every corner (``startup``).
+   * - 20
+     - The tester's VTH at ff_cold would sit at or under 0.45 V, and RFOUT's return loss is about 3.5 dB at 2.14 GHz.
+     - minor
+     - With the attenuator and the -30 dBm test power, VTH stays inside 0.45 to 0.85 V at every corner. The output match is stated in the README.
+     - ``large_signal`` (``test_det_level``) and ``function`` at every corner, and ``ports`` for the output match.
+   * - 21
+     - With both enables low or open the macro still drew 8.7 mA at tt, nearly all in the follower.
+     - minor
+     - A NOR of the enables turns the follower and detector sinks, the band mirrors and the constant-gm core off.
+     - ``open_enables`` at every corner (the project's rows ``standby`` and ``supply_both_open``) and ``enable`` (``wake_lo``).
+   * - 22
+     - At the crossings the self-test made one wrong decision after EN_LO rose (ss at -20 C and 1.32 V, ss with bcs passives, typical transistors with wcs passives).
+     - minor
+     - Finding 13.
+     - ``make crossings`` (the two self-test benches, the blocks' short benches and the enable bench at the six crossings, written to a crossing runs record under doc/). The run at commit 89f11e1 (2026-12-24; its uncommitted changes were documents only) took both self-test benches to the six crossings as well, and it met every row there: no wrong self-test decision at any crossing, with the smallest margin 7.38 mV (ff, 85 C, 1.08 V, bcs passives, each tone alone). The closest margins otherwise are standby at 8.0 uA against 10 uA (ff, 85 C, 1.08 V, bcs passives), test_det_level at 0.457 V against 0.45 V (ff, 85 C, 1.08 V, wcs passives) and s11_lo at -8.4 dB against -7 dB (ss, -20 C, bcs passives).

@@ -1,6 +1,6 @@
 # Crossing runs
 
-This file is written by scripts/sweep.py (`make crossings`), run on 2026-12-24 at commit aed6dd7 with uncommitted changes.
+This file is written by scripts/sweep.py (`make crossings`), run on 2026-12-24 at commit 89f11e1 with uncommitted changes.
 Each bench ran once with `signoff sim crossings/crossings.toml BENCH --corner CORNER`, without mismatch.
 The lines below are signoff's own output, copied unchanged.
 
@@ -12,6 +12,34 @@ The lines below are signoff's own output, copied unchanged.
 | ff_hot_low_wcs | ff | 1.08 V | 85 C | wcs |
 | tt_wcs | tt | 1.2 V | 27 C | wcs |
 | tt_bcs | tt | 1.2 V | 27 C | bcs |
+
+## function
+
+- function ss_cold_high: i_c_lo=1.986e-09, i_s_lo=-2.0603e-09, i_c_hi=-1.92e-10, i_s_hi=-3.2018e-09, tone_gain_lo_db=15.153, tone_gain_hi_db=16.144, tone_gain_min_db=15.153, level=3.6742e-09..1.32, det_now=0.71152..0.76215, idle_vth_v=0.76197, det_idle_v=0.76214, calibration_offset_mv=-0.17201, got=-7.7122e-08..1.3199, low_level=-9.5374e-08..8.5818e-10, high_level=1.32..1.32, shift_both_mv=50.495, selftest_margin_mv=7.9958, compare_errors=0, selftest_errors=0
+- function ss_cold_bcs: i_c_lo=6.7459e-10, i_s_lo=-2.6485e-09, i_c_hi=-1.3242e-09, i_s_hi=-2.4796e-09, tone_gain_lo_db=14.754, tone_gain_hi_db=14.998, tone_gain_min_db=14.754, level=1.5649e-09..1.08, det_now=0.71316..0.75716, idle_vth_v=0.75922, det_idle_v=0.75715, calibration_offset_mv=2.069, got=-7.6131e-07..1.0799, low_level=-8.4684e-08..1.026e-09, high_level=1.08..1.08, shift_both_mv=43.935, selftest_margin_mv=7.9828, compare_errors=0, selftest_errors=0
+- function ff_hot_low_bcs: i_c_lo=9.4741e-10, i_s_lo=-3.0639e-09, i_c_hi=-1.1914e-09, i_s_hi=-2.7295e-09, tone_gain_lo_db=16.143, tone_gain_hi_db=15.5, tone_gain_min_db=15.5, level=5.4699e-06..1.08, det_now=0.47676..0.51172, idle_vth_v=0.50996, det_idle_v=0.51168, calibration_offset_mv=-1.7304, got=-6.4791e-07..1.0799, low_level=-1.7092e-07..7.4403e-08, high_level=1.08..1.08, shift_both_mv=34.8, selftest_margin_mv=7.9943, compare_errors=0, selftest_errors=0
+- function ff_hot_low_wcs: i_c_lo=2.2082e-09, i_s_lo=-1.9784e-09, i_c_hi=1.4042e-10, i_s_hi=-3.0404e-09, tone_gain_lo_db=15.461, tone_gain_hi_db=15.688, tone_gain_min_db=15.461, level=5.4699e-06..1.08, det_now=0.45814..0.49453, idle_vth_v=0.49274, det_idle_v=0.49449, calibration_offset_mv=-1.7468, got=1.2803e-07..1.0799, low_level=4.0108e-09..1.0901e-08, high_level=1.08, shift_both_mv=36.256, selftest_margin_mv=7.9967, compare_errors=0, selftest_errors=0
+- function tt_wcs: i_c_lo=2.0771e-09, i_s_lo=-2.0322e-09, i_c_hi=-3.8224e-11, i_s_hi=-3.1314e-09, tone_gain_lo_db=15.286, tone_gain_hi_db=15.936, tone_gain_min_db=15.286, level=6.7612e-08..1.2, det_now=0.58876..0.63144, idle_vth_v=0.63001, det_idle_v=0.63144, calibration_offset_mv=-1.4251, got=3.8217e-08..1.1999, low_level=6.523e-10..2.6941e-09, high_level=1.2, shift_both_mv=42.569, selftest_margin_mv=7.9956, compare_errors=0, selftest_errors=0
+- function tt_bcs: i_c_lo=8.1762e-10, i_s_lo=-3.0913e-09, i_c_hi=-1.4371e-09, i_s_hi=-2.7417e-09, tone_gain_lo_db=16.117, tone_gain_hi_db=15.835, tone_gain_min_db=15.835, level=6.7612e-08..1.2, det_now=0.60587..0.64713, idle_vth_v=0.646, det_idle_v=0.64712, calibration_offset_mv=-1.1212, got=-8.4931e-07..1.1999, low_level=-2.9113e-08..3.9138e-08, high_level=1.2..1.2, shift_both_mv=41.124, selftest_margin_mv=7.9931, compare_errors=0, selftest_errors=0
+
+Rows over these corners:
+
+- row function_tt, met on the schematic: 14.7535 dB (at least 8) at ss_cold_bcs; 6 values from 14.754 to 15.835
+- row function, met on the schematic: 14.7535 dB (at least 8) at ss_cold_bcs; 6 values from 14.754 to 15.835
+- row selftest, met on the schematic: 0 decisions (at most 0) at ss_cold_high; 6 values from 0 to 0
+
+## function_single
+
+- function_single ss_cold_high: level=3.6419e-09..1.32, det_now=0.72468..0.76214, idle_vth_v=0.76197, det_idle_v=0.76214, calibration_offset_mv=-0.17201, got=-2.8369e-07..1.3199, low_level=9.3491e-11..2.2486e-07, high_level=1.32, shift_lo_mv=23.285, shift_hi_mv=37.424, selftest_margin_mv=7.9528, compare_errors=0, selftest_errors=0
+- function_single ss_cold_bcs: level=1.5649e-09..1.08, det_now=0.7241..0.75716, idle_vth_v=0.75922, det_idle_v=0.75715, calibration_offset_mv=2.069, got=-8.4905e-07..1.0799, low_level=-5.8204e-08..1.0018e-09, high_level=1.08, shift_lo_mv=22.123, shift_hi_mv=33.051, selftest_margin_mv=7.9355, compare_errors=0, selftest_errors=0
+- function_single ff_hot_low_bcs: level=5.4699e-06..1.08, det_now=0.48608..0.51172, idle_vth_v=0.50996, det_idle_v=0.51168, calibration_offset_mv=-1.7304, got=-6.3151e-07..1.0799, low_level=3.6425e-09..3.1051e-08, high_level=1.08, shift_lo_mv=19.462, shift_hi_mv=25.602, selftest_margin_mv=7.3793, compare_errors=0, selftest_errors=0
+- function_single ff_hot_low_wcs: level=5.4699e-06..1.08, det_now=0.46868..0.49453, idle_vth_v=0.49274, det_idle_v=0.49449, calibration_offset_mv=-1.7468, got=1.3655e-07..1.0799, low_level=4.469e-09..5.6519e-09, high_level=1.08, shift_lo_mv=18.415, shift_hi_mv=25.784, selftest_margin_mv=7.9631, compare_errors=0, selftest_errors=0
+- function_single tt_wcs: level=6.7612e-08..1.2, det_now=0.60068..0.63144, idle_vth_v=0.63001, det_idle_v=0.63144, calibration_offset_mv=-1.4251, got=-1.4034e-07..1.1999, low_level=1.1151e-09..2.0102e-09, high_level=1.2, shift_lo_mv=20.415, shift_hi_mv=30.723, selftest_margin_mv=7.9585, compare_errors=0, selftest_errors=0
+- function_single tt_bcs: level=6.7612e-08..1.2, det_now=0.61685..0.64712, idle_vth_v=0.646, det_idle_v=0.64712, calibration_offset_mv=-1.1212, got=-8.9389e-07..1.1999, low_level=-7.5602e-09..2.456e-09, high_level=1.2, shift_lo_mv=21.738, shift_hi_mv=30.274, selftest_margin_mv=7.967, compare_errors=0, selftest_errors=0
+
+Rows over these corners:
+
+- row selftest_single, met on the schematic: 0 decisions (at most 0) at ss_cold_high; 6 values from 0 to 0
 
 ## sp
 

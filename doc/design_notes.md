@@ -19,6 +19,7 @@ Short notes on what failed during design, why, and what we changed. Figures come
 - **A planted fault that voided its run.** The noise bench first ended with an `ERROR:` line when its selectable run was out of mode. Under the planted enable faults that line voided the whole run, so the current-ratio rows gave no value and the faults counted as not caught. The bench now prints both ratios and a plain line, and leaves out only the selectable figures, so the ratio rows fail on their values.
 - **Stand-in load on the LNA bench.** lna_block first loaded the LNA with 100 fF in place of the buffer and detector, which present 213 fF (buffer_block at tt). Its upper load peak read 5.53 GHz against 4.98 GHz in the macro. The bench now loads the LNA with the real buffer and detector.
 - **Echo of an indexed vector.** `echo "$&p[2]"` printed the whole vector in the iip3 bench. Each element is copied into a scalar with `let` before it is printed.
+- **Start-up crossing missed.** At ss_cold with best-case passives the core already drew 3.152 mA when the supply reached 90 percent, just under half of its final 6.32 mA, and `meas when ... rise=1 td=t90` found no crossing, because the crossing lay inside the step that holds t90. The bench now searches the samples after t90 for the first one at half current or more and interpolates in the step before it (0.37 ns there, `signoff sim crossings/crossings.toml startup --corner ss_cold_bcs`).
 - **Noise source temperature.** ngspice 45 takes a resistor's instance `temp` as an offset of 27 C in `.noise`, so `temp=16.85` put the sources at 317 K. The noise benches give `temp=-10.15` and check the source at 290 K in every run from a calibration resistor, and stop with an error if it is off by more than 0.5 K.
 
 ## Low-noise input
@@ -27,4 +28,53 @@ Short notes on what failed during design, why, and what we changed. Figures come
 
 ## Enables
 
-- **Slow LO recovery after EN_LO rises.** When EN_LO is low, the mirror pulls M1's gate to ground, and when it rises again the gate returns through its 20 kohm feed against the 5 pF DC block and the gate capacitance, a time constant of about 110 ns. The function bench compares 110, 150 and 190 ns after each step starts, so at ss_cold the first two compares of the BOTH step after the HI-only step decided 0 with the LO tone on, and at ss_hot the first one did (sign-off run of 2026-12-23 on the schematic). The step at tt passed with 3.7 mV of margin. A 2 pF block with a 16 nH Lg1 and a 10 kohm feed settles five times faster but costs 0.28 dB of NF at 2.14 GHz (2.17 dB to 2.45 dB at tt), and a 2 pF block with the 20 kohm feed costs 0.16 dB for twice the speed (sp and nf_lo at tt on a copy with those changes). The choice is left to the corner closure, where the sequencer's SETTLE is set, and the row stands open.
+- **Slow LO recovery after EN_LO rises.** When EN_LO was low, the mirror pulled M1's gate to ground, and when it rose again the gate returned through its 20 kohm feed against the 5 pF DC block and the gate capacitance, a time constant of about 110 ns (enable_lo 156 ns at tt in the first version of the enable bench). At ss_cold the self-test made two wrong decisions after EN_LO rose. A 2 pF block with a 16 nH Lg1 and a 10 kohm feed settled five times faster but cost 0.28 dB of NF at 2.14 GHz, so we kept the block and changed the bias instead. While a band is off, only its gate is held low (xgolo, xgohi), so the DC block and decoupling stay charged. When the enable rises, a transmission gate driven by an RC one-shot (31 kohm and 1 pF, about 30 ns) shorts the feed, and the references run at 410 uA (LO) and 290 uA (HI). The enable bench now reads 28.5 and 25.6 ns at tt and 36.0 and 33.3 ns at ss_hot and ss_cold (schematic runs of 2026-12-23).
+- **Weak precharge gate at ss_cold.** Both devices of the transmission gate passed a 0.67 V node from a 1.08 V supply, and the PMOS body effect raised its threshold further. The PMOS (64 um) now has its n-well on its own source vg_lo, so it needs a well of its own in the layout.
+- **Lossy shunt on g1.** The precharge PMOS's gate overlap, driven by a 1 um NAND pull-up, put a lossy shunt on g1 and cost 0.08 dB of NF at 2.14 GHz at tt. The NAND and inverter now use 4 um devices and a 0.5 pF MIM from prb_lo to VDD.
+- **Mirror switching kicked the PMOS gate line.** Switching a band's mirror on with its enable kicked pb through the mirror's drain overlap, and the constant-gm loop recovered with about 25 ns, leaving g1 up to 10 mV high when the precharge ended. The mirrors now run whenever either band is on, at 0.4 mA (LO) or 0.3 mA (HI) of extra current while one band is off.
+- **Slow wake-up from standby.** Stopping the constant-gm core in standby first left the start-up node rising through its 1 uA pull-up, so the kick came 15 ns late and M1 took 300 ns to reach its current. The kick now sits in series with a switch gated by the standby flag, so the start-up node waits high and the kick starts at once, and a delayed copy of the standby flag (36 kohm and 1 pF) holds the precharge on for about 50 ns after a wake-up. Wake-up to gain within 0.5 dB takes 42 to 62 ns (enable bench, schematic). A 5 pF decoupling MIM on pb made it slower (112 ns at tt) and was not kept.
+- **A standby pull-up stalled the self-test transient.** A PMOS that pulled pb to VDD in standby made the function bench's transient stall for minutes at ss_hot between 175 and 195 ns, while EN_HI was off. The NMOS side of the constant-gm core already stops in standby, so we removed the pull-up, and standby stays under 1 uA.
+
+## Supply
+
+- **Oscillation through the supply lead.** M3's gate sat on the VDD pin, and with 1 nH and 0.1 ohm in series with VDD mu fell to -0.28 at 6.76 GHz at tt and -0.31 at 6.61 GHz at ff_cold, while a 0.2 pC kick on RFOUT grew to 358 mV pp at ff_cold (stab and ringdown on the committed design before the fix). M3's gate now sits on vg3 (10 kohm rppd from VDD and 10 pF to VSS), and a bypass of two 5 pF MIMs, each with 10 ohm of rsil, damps the lead. vg3 alone gave mu 1.29 above 1 GHz at tt, and the bypass raises it to 1.45.
+- **Cascode gate decoupling costs gain.** A 2 pF MIM on vg3 cost 0.87 dB of S21 at 5.25 GHz, because its impedance sits in series with M3's gate capacitance. 5 pF cost 0.36 dB and 10 pF costs 0.05 dB.
+
+## Resistors of the core
+
+- The gate feeds (xfdlo, xfdhi, 20 kohm) and the cascode gate feed (xfd3, 10 kohm) are rppd, large for low noise and with no DC current.
+- The gm-setting resistor (xrgm, 1.8 kohm) is rppd for its low temperature coefficient.
+- The one-shot and delay resistors (31 and 36 kohm) are rppd, where the spread only moves a pulse width.
+- The bypass damping resistors (xbyr1, xbyr2, 10 ohm) are rsil, which suits the low value, and whose temperature coefficient only moves the damping.
+- The mirrors have no rsil degeneration. M1's source is the RF coil, so the LO mirror can't be degenerated on both sides. Mismatch runs (lna_block at tt, 8 samples, M1 current sigma over mean) put the spread in the constant-gm pair and the reference fingers rather than the PMOS mirrors: 5.2 percent before, 5.3 percent with PMOS mirrors of four times the area, 4.1 percent with a constant-gm pair of four times the area (kept), and 3.2 percent with 16 reference fingers as well (not kept, another 410 uA).
+
+## Self-test
+
+- **A settling band fails a screening threshold.** With the threshold set from the gain limit, a band still settling after its enable is a wrong decision even at tt. The enable fixes above close this, and the settling time in the self-test is twice the slowest wake-up (62 ns at ss_hot and ss_cold, so 130 ns).
+- **The detector left its law at -20 dBm.** With the whole load-node swing on the rectifier gate, both tones at -20 dBm took the detector to 0.09 V at ff_cold. A capacitive divider (80 fF into the gate, 15 fF shunt) now passes 0.61 of the node, and the test power is -30 dBm per input. The divider presents the same 32 fF to the load node, so S21 did not move.
+- **Trapezoidal steps stalled without RF.** In one mismatch sample at ss_cold, the RF-off self-test run stopped with "timestep too small" at node lg_lo with trapezoidal steps of 100 ps. That run now uses Gear, and the runs with RF stay trapezoidal.
+- **The bench drove 3 V into EN_LO for the first 2 ns.** On the extracted core at ss_cold the first judged compare after EN_LO rose (RF off) read det 10.9 mV under its idle level, a wrong decision. The function bench built its enable and envelope tables with `vector(n)`, which counts 0 to n-1 rather than giving zeros, so the entries before the first step held 1 and 3. EN_LO ramped to 3 V and both sources to 1 to 3 V amplitude before the first step, which swung the load node from 0.1 to 2.7 V and pulled the detector down to 0.39 V. The detector climbs back at the slew of its 25 uA source and then with a 14 ns time constant, which at ss_cold took longer than the 130 ns wait. The tables now start from zeros, and the same run at ss_cold on the netlist of the CI run gives no wrong decision, with the first judged shift at -0.01 mV. Stepping EN_LO alone, with the 5.25 GHz band on and RF off, moves det by at most 0.44 mV on the same netlist.
+- **The two bands shift the detector differently at the same S21.** At the S21 limit the 5.25 GHz band shifts the detector more than the 2.14 GHz band (6.60 against 5.07 mV at ss_cold, large_signal), so the threshold rule has a figure for each band. We have not found the cause.
+
+- **The detector fell under the latch's range at a crossing.** At ff, 85 C and 1.08 V with wcs passives, the detector idled at 0.461 V and read 0.429 V with both test tones (large_signal in the crossing runs), under the latch's 0.45 V. The gate feed now passes 0.6 of the drain to the rectifier's gate in place of 0.65 (84 kohm over 125 kohm), which lifts the drain by 8 percent at every corner: the same crossing reads 0.461 V with both tones, and ss_cold idles at 0.744 V, under the 0.85 V top. The limit shifts grow with it, to 5.5 and 6.8 mV at ss_cold against rows of 6.0 and 7.5 mV, so the 2 mV guard of the threshold rule still holds.
+- **The limit shift was read before det had settled.** After the change above, the large_signal run at ss_cold stopped on its own settling check (0.22 mV between the last two 20 ns windows, 80 ns after the tone starts). The detector's tail at ss_cold is slower (about 23 ns), and a shift read early is smaller, which flatters the guard. The limit runs now last 200 ns and read det 120 ns after the tone starts.
+- **Shorter detector runs failed at ss_cold.** To save CI time, the det bench's segments were cut from 150 and 160 ns to 100 ns after a check at tt alone, where the step moved by 0.3 mV. At ss_cold, with the detector's slower tail, all 8 samples then failed the bench's own settling check (2.1 and 3.4 mV between the last two windows at -20 dBm). The segments are back at 150 and 160 ns.
+- **Trapezoidal steps of 20 ps read the 5.25 GHz detector low.** The det bench at tt (mismatch sample 1, extracted core) gives a 5.25 GHz step of 121.0 mV at 20 ps and 127.7 mV at 10 ps, and 2.14 GHz steps that agree to 0.01 mV. The detector rows keep 20 ps, since their margin is over five times the error. The self-test's limit shifts come from 10 ps runs, and the judged compares of the function bench at 20 ps see shifts about 5 percent smaller than converged, which is on the side of failing a good part. For a part at the S21 limit the same error is about 0.3 mV, well inside the 2 mV guard.
+
+## Drawn core
+
+The script that draws the core is not part of this release yet (core_layout in the open list). A first drawing of the core, and its extraction, moved the circuit as below.
+
+- **Extraction moved the matches and the load.** Wiring on g1, g2, x and out came to 2 to 10 times the schematic's estimates (g1 100 fF, of which about 32 fF is the DC block's bottom plate; x 96 fF, mostly the devices' own source and drain stripes). The LO match moved from 2.20 to 1.975 GHz, the HI match to 4.20 GHz and the load's upper peak from 5.075 to 4.825 GHz, and S11 at 2.14 GHz fell to -8.2 dB (sp at tt on that extraction, 2026-12-23). We re-centred the coils on the extracted core (Lg1 13.9 to 12 nH, Ls1 0.28 to 0.35 nH, Lp 2.2 to 1.8 nH, Lg2 4.5 to 3 nH, C1 and C2 slightly smaller). A shunt coil of 1.5 nH gave S11 of -27.6 dB at 5.25 GHz but cost 0.4 dB of NF at 5.25 GHz, so we kept 1.8 nH (S11 -14.1 dB, NF 3.77 dB at tt, extracted).
+- **Fewer, wider fingers.** ngspice's time per step grows with the number of PSP instances, and the 378 instances of the extracted core made every transient bench slow (a det run at tt took 122 s, and 48 s with the parallel fingers merged into 106 instances). M1 and M2 now have 4 um fingers (48 and 20), with their references of 4 um among them, and the PMOS mirror bank and the wide switches 8 um fingers, so the core extracts to 255 instances and a det run at tt takes about 92 s in place of 143 s under the same load. The kit's PSP card has no gate sheet resistance, so no simulation shows what this does to the gate resistance. By hand, from the SG13G2 Process Specification (7.0 ohm/sq for salicided gate poly in section 2.7 and 15 ohm a contact in section 2.14), 4 um fingers contacted at one end would have raised M1's gate resistance from 0.63 to 2.01 ohm and M2's from 1.52 to 4.83 ohm, at a cost of 0.03 dB of NF at 2.14 GHz and 0.08 dB at 5.25 GHz (a series resistor in copies of the nf_lo and nf_hi runs at tt). Both devices are therefore contacted at both ends, which keeps them at about 0.69 and 1.55 ohm. Every NF row leaves this resistance out, so the NF figures read about 0.02 dB low at 2.14 GHz and 0.04 dB low at 5.25 GHz. xphi became 13 units of 8 um where 12.5 were wanted, so M2 runs 4 percent higher (3.03 mA at tt). S11 at 5.25 GHz lost about 1 dB to the far gate strap (-11.6 dB at ss_cold) and was not re-centred.
+
+## Self-test bench
+
+- **The threshold search stalled at ff_cold.** In CI the thirteenth bisection run at ff_cold stopped with "timestep too small" at node x, 105.6 ns in, at the third compare, with VTH within 0.1 mV of det and the latch near balance. The search now runs with Gear, as the RF-off sequence does, and the same search on the same netlist then finds V_flip at 0.6134 V.
+- **The gain fault ran out of time.** The planted low-band degeneration fault fails the row `selftest`, so its check reran the function bench at all four corners one at a time, and in CI it stopped unfinished after 60 minutes. The function bench ran its four sequences in one deck. They are now two benches that share benches/selftest_bench.inc: `function` (tone gains, RF off, both tones) and `function_single` (each tone alone, row `selftest_single`). Each simulates about half the RF span, so the fault check reruns only the first, and the two run side by side in the main run.
+- **KLU does not shorten the function bench.** Device evaluation takes about 90 percent of the transient time (1118 equations, 3 Newton iterations a step). KLU in place of the sparse solver saved 4 percent on the first 200 ns with both tones (scratch runs at tt, 2026-12-23), so the benches keep the default solver.
+- **The threshold search stalled again with mismatch.** In `make selftest-mismatch`, ss_cold sample 7 stopped in the fourth bisection run with "timestep too small" at node x, 105.8 ns in (both self-test benches, since they share the search). That sample's latch offset is about 12 mV. On a copy of the run, Gear at reltol 1e-4 found V_flip at 0.7437 V, Gear with 20 ps steps 0.7440 V, and trapezoidal steps of 10 ps 0.7436 V, while trapezoidal steps of 100 ps read 0.7508 V. Gear at 100 ps is therefore accurate here, and the search now runs at reltol 1e-4.
+- **A third stall in the threshold search.** In `make selftest-mismatch` on the schematic (2026-12-24, commit aed6dd7), ss_cold sample 5 stopped in the seventh bisection run with "timestep too small" at node lg_lo (the DC block's input plate, reached only through Lg1), 105.8 ns in, in both self-test benches. On copies of that run's deck, Gear at reltol 1e-4 with orders up to 3 (maxord=3) stalled the same way, while a gmin of 1e-11 S found V_flip at 0.74958 V and steps of 20 ps at most found 0.74952 V. The search now runs with a gmin of 1e-11 S and returns to the default 1e-12 S after it; the larger gmin took 102 s against 171 s for the capped step.
+- **Two records wrote into one folder.** `make crossings` and `make selftest-mismatch`, started side by side, both ran the function bench into build/signoff/sweep_function, and signoff refused the second run ("another run is using"), so the crossing record had no self-test figure. Each record's runs now have a folder named after its make target.
+- **Control vectors were lost across transients.** Loop variables first set after a `tran` lived in that run's plot and were gone after the next one. Every variable is created in the const plot before the first transient.
+- **The self-test stalled only with the sequencer in the simulation.** With the sequencer acting through ngspice's co-simulation (d_cosim, Verilator), both self-test benches on the schematic at ss_hot and ff_cold had not finished after 60 minutes, twice, while tt and ss_cold took about 6 minutes. With the same sequence driven by the tester's sources (PWL enables, a pulse clock and a PWL threshold, each through 50 ohm with 80 ps edges), the function bench took about 197 s at tt, ss_hot and ff_cold alike (`signoff sim signoff/wadband.toml function --corner X -j 1`, 2026-12-24). So the stall comes with the co-simulation and not with the circuit, and the benches keep the tester's sources until the sequencer's co-simulation is built again.
