@@ -65,12 +65,12 @@ On the schematic, limit_shift_hi reads 7.96 mV at ss_cold, so that guard is 1.54
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. Figures come from `signoff run signoff/wadband.toml` on the tree of commit 49765f4 (2026-12-24; its one miss that was not yet listed, limit_shift_hi, is now in signoff/pending), all on the schematic. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
+Every row of the specification and every row that the project adds is in the table. Figures come from the sign-off run of CI (`.ci/run` on a clean clone of commit eba247f with an empty HOME, 2026-12-24, verdict SIGNOFF OPEN), all on the schematic. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
 
 Every built row is met at every corner except limit_shift_hi (7.96 mV against 7.5 mV at ss_cold), which is listed in signoff/pending. The model, logic, reset, routed and slack rows wait for the model and the sequencer. The closest margins otherwise are limit_shift_lo (5.84 against 6.0 mV at ss_cold), the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold) and NF at 5.25 GHz (4.81 against 5.5 dB at ss_hot). The self-test made no wrong decision at any corner, and its smallest margin was 7.92 mV (ss_cold, each tone alone). The four planted circuit faults were each caught in the same run: `hi_match_lowpass` by hi_rejection (10.0 to 10.6 dB), `enables_crossed` by selectable_m1_on, `hi_enable_dead` by selectable_m2_off and `lo_degeneration_tenfold` by selftest.
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from `signoff run signoff/wadband.toml` on the tree of commit 49765f4, 2026-12-24, on the schematic.
+Figures from the sign-off run of CI (`.ci/run` on a clean clone of commit eba247f with an empty HOME, 2026-12-24), all on the schematic.
 
 | Row | Limit | tt | Worst | Where | Met |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-The sign-off run under Results took 21.1 minutes on 8 cores (115 CPU minutes): 14.5 minutes for the rows and 6.6 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners. The function and function_single benches take about 3.3 minutes a corner each.
+CI on a clean clone of commit eba247f with an empty HOME (2026-12-24) took 24.7 minutes on 8 cores (131 CPU minutes): 16.7 minutes for the macro's rows and 7.7 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners, and a few seconds for the project's tests and the core's configuration. The function and function_single benches take about 3.3 minutes a corner each when run alone.
 
 ## Open items
 
