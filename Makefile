@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks crossings selftest-mismatch venv pytest signoff test clean
+.PHONY: all sim blocks crossings selftest-mismatch layout extracted plot venv pytest signoff test clean
 
 all: sim
 
@@ -18,6 +18,29 @@ blocks:
 	signoff sim signoff/wadband.toml lna_block --corner tt
 	signoff sim signoff/wadband.toml buffer_block --corner tt
 	signoff sim signoff/wadband.toml latch_block --corner tt
+
+# DRAWN CORE
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+# The kit's PCell library writes and deletes a fixed file name in the temporary
+# folder while it builds a via stack, so parallel builds (the planted layout
+# faults) each get a folder of their own.
+layout:
+	rm -f build/gds/core.gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
+	test -s build/gds/core.gds
+
+# The macro's benches simulate Magic's extraction of the core with each set of
+# identical parallel fingers written as one instance with m (same circuit,
+# fewer instances; see scripts/merge_fingers.py). signoff/core.toml judges
+# Magic's own netlist.
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/merged/core.spice
+
+plot: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # CROSSING CORNERS, OUTSIDE CI
 crossings:
@@ -42,7 +65,7 @@ pytest: venv
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: pytest signoff
+test: extracted pytest signoff
 
 clean:
 	rm -rf build

@@ -32,12 +32,4 @@ xbyr2 byp2 vss vss rsil w=4u l=4.5u b=0
 
 * BIAS
 xbias vdd vss en_lo en_hi vg3 vg_lo vg_hi g1 g2 vbn bias
-
-* WIRE LOADS
-xwg1 g1 vss cparasitic c=10f
-xwg2 g2 vss cparasitic c=10f
-xwx x vss cparasitic c=15f
-xwout out vss cparasitic c=20f
-xwslo s_lo vss cparasitic c=5f
-xwshi s_hi vss cparasitic c=5f
 .ends core
