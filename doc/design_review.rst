@@ -110,13 +110,13 @@ The plan was reviewed before design work by reading it against the specification
    * - 17
      - The upper load peak sat at 4.87 to 5.10 GHz and the LO input match near 2.25 GHz, and extraction would pull both lower.
      - minor
-     - The coils and load capacitors were re-centred on a first extraction of a drawn core (design notes, section Drawn core). Until the core is drawn, the core's schematic carries estimated wire loads, and there the load's peaks sit at 2.21 and 5.34 GHz at tt (``lna_block``).
-     - ``sp``, ``nf_lo``, ``nf_hi`` and ``lna_block`` at every corner on the schematic. The rows are to be judged on the drawn core's extraction, with the core's own configuration (``nf_lo`` on the core alone), which is open (core_layout and core:spec:nf_lo in the open list).
+     - The coils and load capacitors were re-centred on the extraction of the drawn core (design notes, section Drawn core), and the core's schematic dropped its estimated wire loads.
+     - ``sp``, ``nf_lo``, ``nf_hi`` and ``lna_block`` at every corner on the extracted core (S11 -12.3 dB at 2.14 GHz and -11.6 dB at 5.25 GHz at worst), and ``signoff/core.toml`` (DRC, LVS, extraction and ``nf_lo`` on the core alone).
    * - 18
      - The LO mirror's reference was one finger against M1's 96, and its ratio fell from 94 to 79 at ss_cold because the reference sat at 0.66 V VDS against M1's 0.37 V.
      - minor
-     - Four of M1's 4 um fingers as the LO reference and two of M2's as the HI reference, each under a replica cascode gated by vg3, to be placed among their devices' fingers when the core is drawn. The constant-gm pair has four times the area.
-     - The project's rows ``s21_lo_mismatch``, ``s21_hi_mismatch`` and ``nf_lo_mismatch`` (8 samples at every corner).
+     - Four of M1's 4 um fingers as the LO reference and two of M2's as the HI reference, each under a replica cascode gated by vg3, drawn among their devices' fingers between grounded dummies (layout/core.py). The constant-gm pair has four times the area and is drawn in common centroid.
+     - The project's rows ``s21_lo_mismatch``, ``s21_hi_mismatch`` and ``nf_lo_mismatch`` (8 samples at every corner, on the extracted core), and the planted layout fault ``layout_reference_gate`` (LVS).
    * - 19
      - The start-up bench counted from a fixed 3.9 mA, close to the 4.53 mA that the core draws at ss_cold.
      - minor

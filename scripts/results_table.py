@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Write the README's results table from a sign-off run's values.
 
-    python3 scripts/results_table.py --label "the sign-off run of ..."
+    python3 scripts/results_table.py --label "the sign-off run of ..." \
+        [--schematic-run DIR --schematic-label "the run of ..."]
 
 It reads every [[spec]] row of the configuration (locked rows first) and the
 run's build/signoff/NAME/spec/values.csv, and writes one line a row: the limit,
 the figure at tt and the worst figure over the run with the corner or sample
-where it falls. The table goes between the README's two marker lines.
+where it falls. With a second run on the schematic, each row gives that run's
+tt and worst figures first, and whether a row is met follows the main run.
+The table goes between the README's two marker lines.
 """
 
 import argparse
@@ -81,24 +84,34 @@ def typical(row, found):
     return "not run at tt"
 
 
-def table(rows, values):
-    lines = [
-        "| Row | Limit | tt | Worst | Where | Met |",
-        "|---|---|---|---|---|---|",
-    ]
+def cells(row, found):
+    """The tt, worst and where cells of one run, and whether the row is met there."""
+    if not found:
+        return ["not measured", "not measured", ""], False
+    where, worst = min(found, key=lambda item: margin(row, item[1]))
+    unit = row.get("unit", "")
+    worst_text = f"{number(worst)} {unit}".strip()
+    return [typical(row, found), worst_text, where], margin(row, worst) >= 0
+
+
+def table(rows, values, schematic=None):
+    head = ["Row", "Limit"]
+    if schematic is not None:
+        head += ["Schematic tt", "Schematic worst", "Where", "Extracted tt", "Extracted worst"]
+    else:
+        head += ["tt", "Worst"]
+    head += ["Where", "Met"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
-        found = values.get(row["name"], [])
         name = row["name"] + (", stretch" if row.get("stretch") else "")
         about = row.get("about", "")
         name = f"{about} ({name})" if about else name
-        if not found:
-            lines.append(f"| {name} | {limit_text(row)} | not measured | not measured | | no |")
-            continue
-        where, worst = min(found, key=lambda item: margin(row, item[1]))
-        unit = row.get("unit", "")
-        met = "yes" if margin(row, worst) >= 0 else "no"
-        lines.append(f"| {name} | {limit_text(row)} | {typical(row, found)} | "
-                     f"{number(worst)} {unit} | {where} | {met} |".replace("  ", " "))
+        line = [name, limit_text(row)]
+        if schematic is not None:
+            line += cells(row, schematic.get(row["name"], []))[0]
+        found, met = cells(row, values.get(row["name"], []))
+        line += found + ["yes" if met else "no"]
+        lines.append("| " + " | ".join(line) + " |")
     return "\n".join(lines)
 
 
@@ -107,17 +120,27 @@ def main():
     parser.add_argument("--config", default="signoff/wadband.toml")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "wadband")
     parser.add_argument("--label", required=True, help="the run that made the values, as the README names it")
+    parser.add_argument("--schematic-run", type=Path, help="a run on the schematic, for the columns before")
+    parser.add_argument("--schematic-label", help="that run, as the README names it")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     args = parser.parse_args()
 
     rows = read_rows(args.config)
     values = read_values(args.run / "spec" / "values.csv")
+    schematic = None
+    if args.schematic_run is not None:
+        if not args.schematic_label:
+            sys.exit("--schematic-run needs --schematic-label")
+        schematic = read_values(args.schematic_run / "spec" / "values.csv")
     text = args.readme.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"{args.readme}: no results table markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = f"Figures from {args.label}.\n\n{table(rows, values)}"
+    body = f"Figures from {args.label}."
+    if schematic is not None:
+        body += f" The schematic columns come from {args.schematic_label}."
+    body += f"\n\n{table(rows, values, schematic)}"
     args.readme.write_text(head + f"{BEGIN}\n{body}\n{END}" + tail)
     print(f"{args.readme}: {len(rows)} rows from {args.run}")
 

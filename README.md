@@ -2,7 +2,11 @@
 
 wadband is a concurrent dual-band low-noise amplifier hard macro on IHP SG13G2, built from sg13_lv devices at 1.2 V. A 2.14 GHz input and a 5.25 GHz input each drive their own inductively degenerated common-source device. The two devices share one common-gate cascode and one dual-resonant load, and a source follower drives the single 50 ohm output, so both bands are amplified at once. The 5.25 GHz input has a band-pass network (series MIM, shunt coil, series gate coil), which keeps that branch's own source noise out of the 2.14 GHz band. For production test, a square-law detector on the load node and a StrongARM latch compare the amplified level against a threshold pin, so a DC tester can screen each band's gain.
 
-Every block is at transistor level, and every row is judged on the schematic at the four corners, with mismatch samples where matching matters. The core's schematic carries estimated wire loads until the core is drawn. The core's layout, the self-test sequencer in SystemVerilog, the behavioural model, the measurement of F_add and the datasheet are not built yet (see Open items), so the self-test benches drive the test sequence from the tester's own sources.
+Every block is at transistor level. The core (M1, M2, the shared cascode M3, the bias and their MIM and resistor parts) is drawn by layout/core.py (`make layout`, a klayout.db script that places the kit's PCells), and every row of the macro is judged on the core's capacitance extraction at the four corners, with mismatch samples where matching matters; the buffer, detector and latch are judged on their schematics. The self-test sequencer in SystemVerilog, the behavioural model, the measurement of F_add and the datasheet are not built yet (see Open items), so the self-test benches drive the test sequence from the tester's own sources.
+
+![The drawn core](doc/core_layout.png)
+
+The drawn core (doc/core_layout.png, written by `make plot` with layout/plot_core.py from build/gds/core.gds) is 78588 um2. `signoff run signoff/core.toml` passes its DRC (the kit's KLayout deck), LVS (Magic and Netgen), capacitance extraction, the core's NF row and its planted layout fault `layout_reference_gate` (the LO reference's gate wired to M1's gate, caught by LVS). The macro's benches simulate Magic's extraction with each set of identical parallel fingers written as one instance with m (`make extracted`, scripts/merge_fingers.py; the same circuit with 106 instances in place of 255, which halves every transient), which signoff matches against the schematic through the core's `extracted` key; the core's own configuration judges Magic's netlist as written (design notes, section Drawn core).
 
 ## Block diagram
 
@@ -41,12 +45,12 @@ Every block is at transistor level, and every row is judged on the schematic at 
 
 ## Operating figures
 
-All from the sign-off run named under Results, on the schematic.
+All from the sign-off run named under Results, on the extracted core, unless another run is named.
 
-- **Enable time.** EN_LO rising (EN_HI high) brings the 2.14 GHz gain within 0.5 dB of settled in 28.5 ns at tt and 36.0 ns at most (ss_hot, ss_cold), and EN_HI rising (EN_LO high) the 5.25 GHz gain in 25.6 ns at tt and 33.3 ns at most. From standby, EN_LO rising takes 50.9 ns at tt and 62.1 ns at most (bench enable, rows enable_lo, enable_hi, wake_lo). While a band is off its DC block stays charged and only its gate is held low, and a precharge gate shorts the gate feed for about 30 ns after the enable rises.
+- **Enable time.** EN_LO rising (EN_HI high) brings the 2.14 GHz gain within 0.5 dB of settled in 30.4 ns at tt and 37.8 ns at most (ss_hot), and EN_HI rising (EN_LO high) the 5.25 GHz gain in 27.6 ns at tt and 35.2 ns at most. From standby, EN_LO rising takes 54.7 ns at tt and 67.8 ns at most (bench enable, rows enable_lo, enable_hi, wake_lo). While a band is off its DC block stays charged and only its gate is held low, and a precharge gate shorts the gate feed for about 30 ns after the enable rises.
 - **Standby.** With both enables low or open the macro draws 0.23 uA at tt and 0.59 uA at ss_hot (open_enables, rows standby and supply_both_open).
-- **Largest input power.** The load node sits at VDD and is the follower's gate and M3's drain, so its peak against VSS is held to the 1.6 V that the kit's model card sets for every terminal pair of the sg13_lv devices (the SG13G2 Process Specification, sections 2.1 and 2.2, rates VGS at 1.65 V at 125 C). That bound is reached at -21.2 dBm into RFIN_LO alone, -20.9 dBm into RFIN_HI alone and -27.1 dBm into each input with both driven, all at ff_cold, and at -17.9, -17.7 and -23.8 dBm at tt (large_signal, extrapolated from the linear node gain). With both test tones at -30 dBm the node peaks at 1.50 V at ff_cold (row test_node_peak).
-- **Output match and disabled inputs.** RFOUT is a source follower behind a MIM, not matched to 50 ohm: its return loss is 3.6 dB at 2.14 GHz and 4.1 dB at 5.25 GHz at tt, and 3.1 and 3.3 dB at ff_cold. A disabled band's input reflects: with EN_HI low, S11 of RFIN_HI at 5.25 GHz is -8.7 dB at tt (-7.0 dB at ss_hot), and with EN_LO low, S11 of RFIN_LO at 2.14 GHz is -5.2 dB at tt (-4.4 dB at ss_hot). These come from the ports bench, which no row judges (`signoff sim signoff/wadband.toml ports --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-24, same tree).
+- **Largest input power.** The load node sits at VDD and is the follower's gate and M3's drain, so its peak against VSS is held to the 1.6 V that the kit's model card sets for every terminal pair of the sg13_lv devices (the SG13G2 Process Specification, sections 2.1 and 2.2, rates VGS at 1.65 V at 125 C). That bound is reached at -20.8 dBm into RFIN_LO alone, -21.1 dBm into RFIN_HI alone and -26.9 dBm into each input with both driven, all at ff_cold, and at -17.3, -17.9 and -23.6 dBm at tt (large_signal, extrapolated from the linear node gain). With both test tones at -30 dBm the node peaks at 1.50 V at ff_cold (row test_node_peak).
+- **Output match and disabled inputs.** RFOUT is a source follower behind a MIM, not matched to 50 ohm: its return loss is 3.6 dB at 2.14 GHz and 4.4 dB at 5.25 GHz at tt, and 3.1 and 3.6 dB at ff_cold. A disabled band's input still reflects some power: with EN_HI low, S11 of RFIN_HI at 5.25 GHz is -22.0 dB at tt (-12.8 dB at ss_hot), and with EN_LO low, S11 of RFIN_LO at 2.14 GHz is -13.1 dB at tt (-12.1 dB at ss_hot). These come from the ports bench on the extracted core, which no row judges (`signoff sim signoff/wadband.toml ports --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-24, commit c14bdbe).
 
 ## Self-test
 
@@ -54,83 +58,83 @@ The test power is -30 dBm into each driven input. The detector sees 0.61 of the 
 
 1. The tester finds the idle detector level through the latch: RF off, both bands on, VTH bisected from 0.40 to 0.90 V over 13 short runs until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
 2. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest wake-up of the enable bench (62.1 ns), then makes one dummy compare with VTH 100 mV on the other side of V_flip, so a latch that fails to regenerate reads wrong, and three judged compares. The step's result is the majority of the three.
-3. A band at 8 dB or less shifts det by no more than its row's limit below, 2 mV short of S, so it reads 0 and the part is flagged. A band at the design's gain shifts det by 18.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot) and reads 1. A band between the two may read either way, which is the price of the guard.
+3. A band at 8 dB or less shifts det by no more than its row's limit below, 2 mV short of S, so it reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot) and reads 1. A band between the two may read either way, which is the price of the guard.
 
 | Case | S in VTH = V_flip - S | Largest shift of a band at the 8 dB S21 limit, row limit | Guard |
 |---|---|---|---|
 | 5.25 GHz band enabled and driven | 9.5 mV | 7.5 mV (limit_shift_hi) | 2 mV |
 | every other compare | 8.0 mV | 6.0 mV (limit_shift_lo) | 2 mV |
 
-On the schematic, limit_shift_hi reads 7.96 mV at ss_cold, so that guard is 1.54 mV there (listed in signoff/pending). The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). The planted fault `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) must fail the self-test row. In the fault check of the sign-off run under Results it took the 2.14 GHz tone gain to 4.2 to 5.1 dB, and the self-test flagged the low band at every corner. The sequencer that will run these steps on chip is not built yet.
+On the extracted core, limit_shift_hi reads 7.08 mV at ss_cold (7.96 mV on the schematic), so both guards are met. The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). The planted fault `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) must fail the self-test row. In the fault check of the sign-off run under Results it took the 2.14 GHz tone gain to 5.2 to 6.4 dB, and the self-test flagged the low band at every corner. The sequencer that will run these steps on chip is not built yet.
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. Figures come from the sign-off run of CI (`.ci/run` on a clean clone of commit eba247f with an empty HOME, 2026-12-24, verdict SIGNOFF OPEN), all on the schematic. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
+Every row of the specification and every row that the project adds is in the table. Figures on the extracted core come from the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN; only layout/core.py's header comment and documents changed after it). The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24, verdict SIGNOFF OPEN), with the core's estimated wire loads. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
 
-Every built row is met at every corner except limit_shift_hi (7.96 mV against 7.5 mV at ss_cold), which is listed in signoff/pending. The model, logic, reset, routed and slack rows wait for the model and the sequencer. The closest margins otherwise are limit_shift_lo (5.84 against 6.0 mV at ss_cold), the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold) and NF at 5.25 GHz (4.81 against 5.5 dB at ss_hot). The self-test made no wrong decision at any corner, and its smallest margin was 7.92 mV (ss_cold, each tone alone). The four planted circuit faults were each caught in the same run: `hi_match_lowpass` by hi_rejection (10.0 to 10.6 dB), `enables_crossed` by selectable_m1_on, `hi_enable_dead` by selectable_m2_off and `lo_degeneration_tenfold` by selftest.
+On the extracted core every built row is met at every corner. The model, logic, reset, routed and slack rows wait for the model and the sequencer. The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner, and its smallest margin was 6.55 mV (ss_hot, each tone alone). The four planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), and `lo_degeneration_tenfold` by selftest.
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of CI (`.ci/run` on a clean clone of commit eba247f with an empty HOME, 2026-12-24), all on the schematic.
+Figures from the sign-off run of the tree of commit c14bdbe in the working checkout (2026-12-24), on the extracted core. The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24), on the schematic.
 
-| Row | Limit | tt | Worst | Where | Met |
-|---|---|---|---|---|---|
-| S21 at 2.14 GHz, both bands enabled (s21_lo) | 8 dB min | 16.18 dB | 14.04 dB | ss_cold | yes |
-| S21 at 5.25 GHz, both bands enabled (s21_hi) | 8 dB min | 16.05 dB | 15.16 dB | ss_cold | yes |
-| NF at 2.14 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_lo) | 5 dB max | 2.055 dB | 2.476 dB | ss_hot | yes |
-| NF at 5.25 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_hi) | 5.5 dB max | 4.138 dB | 4.805 dB | ss_hot | yes |
-| S11 of RFIN_LO at 2.14 GHz (s11_lo) | -7 dB max | -9.35 dB | -9.262 dB | ff_cold | yes |
-| S11 of RFIN_HI at 5.25 GHz (s11_hi) | -7 dB max | -11.39 dB | -9.832 dB | ss_hot | yes |
-| NF at 2.14 GHz, concurrent minus selectable, from .noise (penalty) | 1 dB max | 0.2479 dB | 0.2857 dB | ss_hot | yes |
-| detector change from -30 to -20 dBm at 2.14 GHz, with mismatch (det_lo) | 20 mV min | 122.3 to 135.9 mV | 92.16 mV | ss_cold sample 8 | yes |
-| detector change from -30 to -20 dBm at 5.25 GHz, with mismatch (det_hi) | 20 mV min | 131.7 to 138 mV | 120.3 mV | ss_hot sample 6 | yes |
-| total supply power, both bands enabled, latch clocked (power) | 30 mW max | 20.54 mW | 20.54 mW | tt | yes |
-| whole macro in transient, both tones at once, smaller tone gain (function_tt) | 8 dB min | 16.02 dB | 16.02 dB | tt | yes |
-| whole macro in transient, both tones at once, smaller tone gain (function) | 8 dB min | 16.02 dB | 13.95 dB | ss_cold | yes |
-| wrong latch decisions over the low, high and both steps, with and without RF (selftest) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
-| least mu factor from 0.1 to 20 GHz, each input to RFOUT (stability) | 1 min | 1.024 | 1.018 | ff_cold | yes |
-| from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.01454 us | ss_cold | yes |
-| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | not measured | not measured | | no |
-| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | not measured | not measured | | no |
-| self-checking sequencer testbench around the model (logic) | 0 checks max | not measured | not measured | | no |
-| outputs unknown after reset, in Icarus (reset) | 0 outputs max | not measured | not measured | | no |
-| routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | not measured | not measured | | no |
-| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | not measured | not measured | | no |
-| IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -5.227 dBm | -7.81 dBm | ss_hot | yes |
-| NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.055 dB | 2.476 dB | ss_hot | yes |
-| gain from RFIN_LO minus gain from RFIN_HI, both at 2.14 GHz, both bands enabled (hi_rejection) | 15 dB min | 25.88 dB | 25.37 dB | ss_hot | yes |
-| M2 current in the selectable noise run over its concurrent current (selectable_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | yes |
-| M1 current in the selectable noise run over its concurrent current (selectable_m1_on) | 0.9 to 1.1 | 1.026 | 1.033 | ss_hot | yes |
-| gain at -32 dBm minus gain at -22 dBm into RFIN_LO at 2.14 GHz, both bands enabled (compress_lo) | 1 dB max | 0.1645 dB | 0.3054 dB | ss_hot | yes |
-| gain at -32 dBm minus gain at -22 dBm into RFIN_HI at 5.25 GHz, both bands enabled (compress_hi) | 1 dB max | 0.1337 dB | 0.2293 dB | ss_hot | yes |
-| loaded Q of the load's 2.14 GHz peak, LNA loaded by the buffer and the detector (loaded_q_lo) | 5 max | 4.464 | 4.464 | tt | yes |
-| loaded Q of the load's 5.25 GHz peak, LNA loaded by the buffer and the detector (loaded_q_hi) | 5 max | 3.158 | 3.498 | ss_cold | yes |
-| follower gain into 50 ohm at 2.14 GHz (buffer_loss_lo) | -4 dB min | -3.45 dB | -3.45 dB | tt | yes |
-| follower gain into 50 ohm at 5.25 GHz (buffer_loss_hi) | -4 dB min | -3.395 dB | -3.395 dB | tt | yes |
-| wrong latch decisions at 20, 5 and 2 mV either way across VTH, with VTH at 0.45, 0.6 and 0.85 V, no mismatch (latch_decisions) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
-| Q of the load coil model at 2.14 GHz (coil_q_lo) | 9.5 to 10.5 | 10 | 10 | tt | yes |
-| Q of the load coil model at 5.25 GHz (coil_q_hi) | 9.5 to 10.5 | 10 | 10 | tt | yes |
-| M2 current with EN_HI left open and EN_LO high, over its current with both driven high (open_hi_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | yes |
-| M1 current with EN_LO left open and EN_HI high, over its current with both driven high (open_lo_m1_off) | -0.01 to 0.01 | 1.665e-06 | 2.391e-06 | ss_hot | yes |
-| least mu factor from 1 to 20 GHz, each input to RFOUT, VDD through 1 nH with 0.1 and 0.2 ohm (stability_above_1g) | 1 min | 1.453 | 1.325 | ff_cold | yes |
-| RFOUT swing 20 to 30 ns after a 0.2 pC kick over the first swing, VDD through 1 nH and 0.1 ohm, both bands on (ring_down) | 0.1 max | 9.289e-08 | 1.877e-07 | ss_hot | yes |
-| EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 28.5 ns | 35.98 ns | ss_hot | yes |
-| EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 25.65 ns | 33.26 ns | ss_hot | yes |
-| EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 50.93 ns | 62.15 ns | ss_hot | yes |
-| supply current with both enables driven low (standby) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | yes |
-| supply current with both enable pins left open (supply_both_open) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | yes |
-| S21 at 2.14 GHz, both bands enabled, every mismatch sample (s21_lo_mismatch) | 8 dB min | 15.89 to 16.54 dB | 13.62 dB | ss_cold sample 6 | yes |
-| S21 at 5.25 GHz, both bands enabled, every mismatch sample (s21_hi_mismatch) | 8 dB min | 15.84 to 16.26 dB | 14.83 dB | ss_cold sample 3 | yes |
-| NF at 2.14 GHz, both bands enabled, from .noise, every mismatch sample (nf_lo_mismatch) | 5 dB max | 2.009 to 2.1 dB | 2.521 dB | ss_hot sample 8 | yes |
-| load node peak against VSS with both tones at -30 dBm, bounded by the sg13_lv SOA of the follower gate and M3 drain (test_node_peak) | 1.6 V max | not run at tt | 1.498 V | ff_cold | yes |
-| peak drain-source voltage of the shared cascode with both tones at -30 dBm (test_m3_vds) | 1.6 V max | not run at tt | 0.849 V | ff_cold | yes |
-| detector level with both tones at -30 dBm and both bands on, inside the latch's input range (test_det_level) | 0.45 to 0.85 V | 0.5943 V | 0.5732 V | ff_cold | yes |
-| detector shift of a 2.14 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, low band alone (limit_shift_lo) | 6 mV max | 3.796 mV | 5.835 mV | ss_cold | yes |
-| detector shift of a 5.25 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, high band alone (limit_shift_hi) | 7.5 mV max | 5.544 mV | 7.961 mV | ss_cold | no |
-| latch switching point minus VTH at 0.6 V, with mismatch, so the forced compares at 100 mV from the calibrated flip point stay inside 0.45 to 0.85 V (latch_offset) | 25 mV max | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | yes |
-| switching point after a forced low decision minus that after a forced high one, with mismatch, which the calibration cannot cancel (latch_memory) | 2 mV max | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | yes |
-| wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
+| Row | Limit | Schematic tt | Schematic worst | Where | Extracted tt | Extracted worst | Where | Met |
+|---|---|---|---|---|---|---|---|---|
+| S21 at 2.14 GHz, both bands enabled (s21_lo) | 8 dB min | 16.18 dB | 14.04 dB | ss_cold | 15.62 dB | 13.23 dB | ss_cold | yes |
+| S21 at 5.25 GHz, both bands enabled (s21_hi) | 8 dB min | 16.05 dB | 15.16 dB | ss_cold | 16.32 dB | 15.36 dB | ss_cold | yes |
+| NF at 2.14 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_lo) | 5 dB max | 2.055 dB | 2.476 dB | ss_hot | 2.046 dB | 2.506 dB | ss_hot | yes |
+| NF at 5.25 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_hi) | 5.5 dB max | 4.138 dB | 4.805 dB | ss_hot | 3.7 dB | 4.344 dB | ss_hot | yes |
+| S11 of RFIN_LO at 2.14 GHz (s11_lo) | -7 dB max | -9.35 dB | -9.262 dB | ff_cold | -13.45 dB | -12.32 dB | ss_cold | yes |
+| S11 of RFIN_HI at 5.25 GHz (s11_hi) | -7 dB max | -11.39 dB | -9.832 dB | ss_hot | -12.81 dB | -11.61 dB | ss_cold | yes |
+| NF at 2.14 GHz, concurrent minus selectable, from .noise (penalty) | 1 dB max | 0.2479 dB | 0.2857 dB | ss_hot | 0.2175 dB | 0.2509 dB | ss_hot | yes |
+| detector change from -30 to -20 dBm at 2.14 GHz, with mismatch (det_lo) | 20 mV min | 122.3 to 135.9 mV | 92.16 mV | ss_cold sample 8 | 114.1 to 120.2 mV | 84.08 mV | ss_cold sample 1 | yes |
+| detector change from -30 to -20 dBm at 5.25 GHz, with mismatch (det_hi) | 20 mV min | 131.7 to 138 mV | 120.3 mV | ss_hot sample 6 | 127.7 to 134.5 mV | 117.4 mV | ss_hot sample 2 | yes |
+| total supply power, both bands enabled, latch clocked (power) | 30 mW max | 20.54 mW | 20.54 mW | tt | 20.54 mW | 20.54 mW | tt | yes |
+| whole macro in transient, both tones at once, smaller tone gain (function_tt) | 8 dB min | 16.02 dB | 16.02 dB | tt | 15.57 dB | 15.57 dB | tt | yes |
+| whole macro in transient, both tones at once, smaller tone gain (function) | 8 dB min | 16.02 dB | 13.95 dB | ss_cold | 15.57 dB | 13.15 dB | ss_cold | yes |
+| wrong latch decisions over the low, high and both steps, with and without RF (selftest) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
+| least mu factor from 0.1 to 20 GHz, each input to RFOUT (stability) | 1  min | 1.024 | 1.018 | ff_cold | 1.024 | 1.018 | ff_cold | yes |
+| from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.01454 us | ss_cold | 0 us | 0.05666 us | ss_cold | yes |
+| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | not measured | not measured |  | not measured | not measured |  | no |
+| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | not measured | not measured |  | not measured | not measured |  | no |
+| self-checking sequencer testbench around the model (logic) | 0 checks max | not measured | not measured |  | not measured | not measured |  | no |
+| outputs unknown after reset, in Icarus (reset) | 0 outputs max | not measured | not measured |  | not measured | not measured |  | no |
+| routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | not measured | not measured |  | not measured | not measured |  | no |
+| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | not measured | not measured |  | not measured | not measured |  | no |
+| IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -5.227 dBm | -7.81 dBm | ss_hot | -3.942 dBm | -6.754 dBm | ss_hot | yes |
+| NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.055 dB | 2.476 dB | ss_hot | 2.046 dB | 2.506 dB | ss_hot | yes |
+| gain from RFIN_LO minus gain from RFIN_HI, both at 2.14 GHz, both bands enabled (hi_rejection) | 15 dB min | 25.88 dB | 25.37 dB | ss_hot | 25.99 dB | 25.29 dB | ss_cold | yes |
+| M2 current in the selectable noise run over its concurrent current (selectable_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | 1.116e-06 | 1.593e-06 | ss_hot | yes |
+| M1 current in the selectable noise run over its concurrent current (selectable_m1_on) | 0.9 to 1.1 | 1.026 | 1.033 | ss_hot | 1.026 | 1.033 | ss_hot | yes |
+| gain at -32 dBm minus gain at -22 dBm into RFIN_LO at 2.14 GHz, both bands enabled (compress_lo) | 1 dB max | 0.1645 dB | 0.3054 dB | ss_hot | 0.126 dB | 0.2408 dB | ss_hot | yes |
+| gain at -32 dBm minus gain at -22 dBm into RFIN_HI at 5.25 GHz, both bands enabled (compress_hi) | 1 dB max | 0.1337 dB | 0.2293 dB | ss_hot | 0.1392 dB | 0.237 dB | ss_hot | yes |
+| loaded Q of the load's 2.14 GHz peak, LNA loaded by the buffer and the detector (loaded_q_lo) | 5  max | 4.464 | 4.464 | tt | 4.272 | 4.292 | ss_hot | yes |
+| loaded Q of the load's 5.25 GHz peak, LNA loaded by the buffer and the detector (loaded_q_hi) | 5  max | 3.158 | 3.498 | ss_cold | 2.999 | 3.395 | ss_cold | yes |
+| follower gain into 50 ohm at 2.14 GHz (buffer_loss_lo) | -4 dB min | -3.45 dB | -3.45 dB | tt | -3.45 dB | -3.45 dB | tt | yes |
+| follower gain into 50 ohm at 5.25 GHz (buffer_loss_hi) | -4 dB min | -3.395 dB | -3.395 dB | tt | -3.395 dB | -3.395 dB | tt | yes |
+| wrong latch decisions at 20, 5 and 2 mV either way across VTH, with VTH at 0.45, 0.6 and 0.85 V, no mismatch (latch_decisions) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
+| Q of the load coil model at 2.14 GHz (coil_q_lo) | 9.5 to 10.5 | 10 | 10 | tt | 10 | 10 | tt | yes |
+| Q of the load coil model at 5.25 GHz (coil_q_hi) | 9.5 to 10.5 | 10 | 10 | tt | 10 | 10 | tt | yes |
+| M2 current with EN_HI left open and EN_LO high, over its current with both driven high (open_hi_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | 1.116e-06 | 1.593e-06 | ss_hot | yes |
+| M1 current with EN_LO left open and EN_HI high, over its current with both driven high (open_lo_m1_off) | -0.01 to 0.01 | 1.665e-06 | 2.391e-06 | ss_hot | 1.665e-06 | 2.391e-06 | ss_hot | yes |
+| least mu factor from 1 to 20 GHz, each input to RFOUT, VDD through 1 nH with 0.1 and 0.2 ohm (stability_above_1g) | 1  min | 1.453 | 1.325 | ff_cold | 1.463 | 1.338 | ff_cold | yes |
+| RFOUT swing 20 to 30 ns after a 0.2 pC kick over the first swing, VDD through 1 nH and 0.1 ohm, both bands on (ring_down) | 0.1  max | 9.289e-08 | 1.877e-07 | ss_hot | 9.075e-08 | 2.157e-07 | ss_hot | yes |
+| EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 28.5 ns | 35.98 ns | ss_hot | 30.37 ns | 37.85 ns | ss_hot | yes |
+| EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 25.65 ns | 33.26 ns | ss_hot | 27.55 ns | 35.17 ns | ss_hot | yes |
+| EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 50.93 ns | 62.15 ns | ss_hot | 54.67 ns | 67.75 ns | ss_hot | yes |
+| supply current with both enables driven low (standby) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | 0.234 uA | 0.5913 uA | ss_hot | yes |
+| supply current with both enable pins left open (supply_both_open) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | 0.234 uA | 0.5913 uA | ss_hot | yes |
+| S21 at 2.14 GHz, both bands enabled, every mismatch sample (s21_lo_mismatch) | 8 dB min | 15.89 to 16.54 dB | 13.62 dB | ss_cold sample 6 | 15.45 to 15.76 dB | 13.03 dB | ss_cold sample 1 | yes |
+| S21 at 5.25 GHz, both bands enabled, every mismatch sample (s21_hi_mismatch) | 8 dB min | 15.84 to 16.26 dB | 14.83 dB | ss_cold sample 3 | 16.13 to 16.55 dB | 15.04 dB | ss_cold sample 2 | yes |
+| NF at 2.14 GHz, both bands enabled, from .noise, every mismatch sample (nf_lo_mismatch) | 5 dB max | 2.009 to 2.1 dB | 2.521 dB | ss_hot sample 8 | 2.03 to 2.067 dB | 2.534 dB | ss_hot sample 7 | yes |
+| load node peak against VSS with both tones at -30 dBm, bounded by the sg13_lv SOA of the follower gate and M3 drain (test_node_peak) | 1.6 V max | not run at tt | 1.498 V | ff_cold | not run at tt | 1.496 V | ff_cold | yes |
+| peak drain-source voltage of the shared cascode with both tones at -30 dBm (test_m3_vds) | 1.6 V max | not run at tt | 0.849 V | ff_cold | not run at tt | 0.847 V | ff_cold | yes |
+| detector level with both tones at -30 dBm and both bands on, inside the latch's input range (test_det_level) | 0.45 to 0.85 V | 0.5943 V | 0.5732 V | ff_cold | 0.5962 V | 0.5741 V | ff_cold | yes |
+| detector shift of a 2.14 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, low band alone (limit_shift_lo) | 6 mV max | 3.796 mV | 5.835 mV | ss_cold | 3.606 mV | 5.481 mV | ss_cold | yes |
+| detector shift of a 5.25 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, high band alone (limit_shift_hi) | 7.5 mV max | 5.544 mV | 7.961 mV | ss_cold | 4.843 mV | 7.075 mV | ss_cold | yes |
+| latch switching point minus VTH at 0.6 V, with mismatch, so the forced compares at 100 mV from the calibrated flip point stay inside 0.45 to 0.85 V (latch_offset) | 25 mV max | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | yes |
+| switching point after a forced low decision minus that after a forced high one, with mismatch, which the calibration cannot cancel (latch_memory) | 2 mV max | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | yes |
+| wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
 <!-- end of results table -->
-In the same run at tt, M1's effective gm is 45.5 mS and M2's 24.6 mS, and the load's peaks sit at 2.21 and 5.34 GHz (lna_block). The coils and load capacitors were centred on a first extraction of a drawn core, whose wiring adds more capacitance than the schematic's estimates, so on the schematic the load's peaks sit above their bands and the input matches are weaker: S11 is -9.3 dB at 2.14 GHz and -9.8 dB at 5.25 GHz at worst here, against -12.3 and -11.6 dB at worst over the four corners in a sign-off run on that extraction (2026-12-24; design notes, section Drawn core).
+The coils and load capacitors were centred on the extraction of the drawn core, whose wiring adds more capacitance than the schematic's estimates, so on the schematic the input matches are weaker (S11 -9.3 dB at 2.14 GHz and -9.8 dB at 5.25 GHz at worst) than on the extracted core (-12.3 and -11.6 dB at worst; design notes, section Drawn core).
 
 ## Records outside CI
 
@@ -142,18 +146,21 @@ In the same run at tt, M1's effective gm is 45.5 mS and M2's 24.6 mS, and the lo
 ```
 make sim                 # the whole macro in transient at tt (the function bench)
 make blocks              # the LNA, the buffer with the detector, and the latch on their own benches at tt
-make test                # the project's tests, then signoff run on each configuration in signoff/
+make layout              # build/gds/core.gds from layout/core.py
+make extracted           # Magic's extraction of the core, with parallel fingers written as m
+make plot                # doc/core_layout.png from the GDS
+make test                # the extracted core, the project's tests, then signoff run on each configuration in signoff/
 make crossings           # the crossing runs record, outside CI
 make selftest-mismatch   # the self-test with mismatch record, outside CI
 ```
 
-A single bench at one corner runs with `signoff sim signoff/wadband.toml BENCH --corner tt`. `python3 scripts/results_table.py --label "..."` rewrites the results table above from the last sign-off run.
+A single bench at one corner runs with `signoff sim signoff/wadband.toml BENCH --corner tt`. `python3 scripts/results_table.py --label "..." --schematic-run DIR --schematic-label "..."` rewrites the results table above from the last sign-off run and a run on the schematic.
 
-The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, patch and Python 3 with venv (pytest is installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
+The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, GNU make, patch and Python 3 with venv (pytest is installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
 
 ## Run time
 
-CI on a clean clone of commit eba247f with an empty HOME (2026-12-24) took 24.7 minutes on 8 cores (131 CPU minutes): 16.7 minutes for the macro's rows and 7.7 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners, and a few seconds for the project's tests and the core's configuration. The function and function_single benches take about 3.3 minutes a corner each when run alone.
+On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN; only layout/core.py's header comment and documents changed after it) took 25.3 minutes on 8 cores (135 CPU minutes): 17.3 minutes for the macro's rows and 8.0 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners. `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) took 16 s. At tt, with eight runs side by side, the function bench took 247 s and function_single 279 s (529 and 597 s on Magic's netlist with one instance a finger). On the schematic, CI on a clean clone of commit eba247f took 24.7 minutes.
 
 ## Open items
 

@@ -63,10 +63,12 @@ Short notes on what failed during design, why, and what we changed. Figures come
 
 ## Drawn core
 
-The script that draws the core is not part of this release yet (core_layout in the open list). A first drawing of the core, and its extraction, moved the circuit as below.
+layout/core.py draws the core, and every row of the macro is judged on its extraction. The drawing and its extraction moved the circuit as below.
 
 - **Extraction moved the matches and the load.** Wiring on g1, g2, x and out came to 2 to 10 times the schematic's estimates (g1 100 fF, of which about 32 fF is the DC block's bottom plate; x 96 fF, mostly the devices' own source and drain stripes). The LO match moved from 2.20 to 1.975 GHz, the HI match to 4.20 GHz and the load's upper peak from 5.075 to 4.825 GHz, and S11 at 2.14 GHz fell to -8.2 dB (sp at tt on that extraction, 2026-12-23). We re-centred the coils on the extracted core (Lg1 13.9 to 12 nH, Ls1 0.28 to 0.35 nH, Lp 2.2 to 1.8 nH, Lg2 4.5 to 3 nH, C1 and C2 slightly smaller). A shunt coil of 1.5 nH gave S11 of -27.6 dB at 5.25 GHz but cost 0.4 dB of NF at 5.25 GHz, so we kept 1.8 nH (S11 -14.1 dB, NF 3.77 dB at tt, extracted).
 - **Fewer, wider fingers.** ngspice's time per step grows with the number of PSP instances, and the 378 instances of the extracted core made every transient bench slow (a det run at tt took 122 s, and 48 s with the parallel fingers merged into 106 instances). M1 and M2 now have 4 um fingers (48 and 20), with their references of 4 um among them, and the PMOS mirror bank and the wide switches 8 um fingers, so the core extracts to 255 instances and a det run at tt takes about 92 s in place of 143 s under the same load. The kit's PSP card has no gate sheet resistance, so no simulation shows what this does to the gate resistance. By hand, from the SG13G2 Process Specification (7.0 ohm/sq for salicided gate poly in section 2.7 and 15 ohm a contact in section 2.14), 4 um fingers contacted at one end would have raised M1's gate resistance from 0.63 to 2.01 ohm and M2's from 1.52 to 4.83 ohm, at a cost of 0.03 dB of NF at 2.14 GHz and 0.08 dB at 5.25 GHz (a series resistor in copies of the nf_lo and nf_hi runs at tt). Both devices are therefore contacted at both ends, which keeps them at about 0.69 and 1.55 ohm. Every NF row leaves this resistance out, so the NF figures read about 0.02 dB low at 2.14 GHz and 0.04 dB low at 5.25 GHz. xphi became 13 units of 8 um where 12.5 were wanted, so M2 runs 4 percent higher (3.03 mA at tt). S11 at 5.25 GHz lost about 1 dB to the far gate strap (-11.6 dB at ss_cold) and was not re-centred.
+
+- **The extracted core was too slow for CI.** Magic writes the drawn core one MOS instance a finger (255 instances against 64 in the schematics of the core and its bias), and on that netlist the function bench took 529 s and function_single 597 s at tt, det 160 s a sample and the whole macro run 43 minutes of spec alone, with the planted gain fault still to rerun the function bench at every corner (signoff sim at tt, one thread a run, 8 runs side by side, 2026-12-24). Since the extraction carries capacitance only, fingers of one device whose four terminals sit on the same nets, with equal sizes and junction areas, are the same transistor in parallel. `make extracted` writes Magic's netlist with each such set as one instance with m (scripts/merge_fingers.py, 106 instances), and the macro's configuration signs off on it through the core's `extracted` key, which has signoff match it against the schematic and compare its capacitance with Magic's. In a test deck 48 fingers and one instance with m=48 gave the same drain current to ten digits in DC and AC at 2.5 GHz, and the sp bench at tt gave every S-parameter figure equal to five digits on both netlists. Writing a set as one instance with ng was tried first and is not the same circuit: the model then shares the fingers' overlap and fringe charge, the drain current's imaginary part fell by 38 percent, and S21 at 2.14 GHz rose by 0.85 dB. With m, function took 247 s and function_single 279 s at tt, and det 79 s. A merged set draws one mismatch offset, which the kit scales by 1/sqrt(m) to the spread of its fingers' average, in place of one a finger. The core's own configuration still judges Magic's netlist as written.
 
 ## Self-test bench
 
