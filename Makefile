@@ -5,7 +5,7 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks crossings selftest-mismatch layout extracted plot venv pytest signoff test clean
+.PHONY: all sim blocks crossings selftest-mismatch layout extracted plot model detector-record selftest-boundary venv pytest signoff test clean
 
 all: sim
 
@@ -46,6 +46,20 @@ plot: layout
 crossings:
 	$(PYTHON) scripts/sweep.py
 
+# BEHAVIOURAL MODEL
+model: build/model/wadband.osdi
+
+build/model/wadband.osdi: model/wadband.va
+	mkdir -p build/model
+	openvaf model/wadband.va -o $@
+
+# RECORDS MADE WITH THE MODEL, OUTSIDE CI
+detector-record: extracted model venv
+	$(VENV)/bin/python scripts/model_records.py detector
+
+selftest-boundary: extracted model venv
+	$(VENV)/bin/python scripts/model_records.py boundary
+
 # SELF-TEST WITH MISMATCH, OUTSIDE CI
 selftest-mismatch:
 	$(PYTHON) scripts/sweep.py --config mismatch/selftest.toml --corners tt,ss_cold \
@@ -53,11 +67,14 @@ selftest-mismatch:
 	  --output doc/selftest_mismatch.md --title "Self-test with mismatch" --target selftest-mismatch
 
 # PROJECT TESTS
-$(VENV)/bin/pytest:
+# The package is reinstalled from python/ whenever its source changes.
+$(VENV)/installed: python/pyproject.toml $(wildcard python/wadband/*.py)
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest numpy
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps --force-reinstall ./python
+	touch $@
 
-venv: $(VENV)/bin/pytest
+venv: $(VENV)/installed
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
@@ -65,7 +82,7 @@ pytest: venv
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: extracted pytest signoff
+test: extracted model pytest signoff
 
 clean:
 	rm -rf build
