@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - Idle-branch noise broke the penalty. With 0.83 pF of total gate capacitance on M1 (gm1 30 mS), M2's drain noise and the loss of the HI branch's coils gave F_add of 0.5 to 0.8, a penalty of 1.2 to 1.9 dB.
      - serious
      - M1 total gate capacitance of 0.4 to 0.45 pF at 5 mA, M2 at 3 mA, F_add budgeted at 0.21 in three parts.
-     - ``nf_lo`` at every corner (``penalty`` row), which prints F_add split into the idle source, the idle coils and the idle device. The planted fault ``hi_match_lowpass`` (HI match made low-pass again) must fail the project's row ``hi_rejection`` (15 dB or more). At 0.45 pF on M1 the low-pass match raises the penalty only to 0.40 dB at tt, so it can't fail ``spec:penalty`` without a weaker design.
+     - ``nf_lo`` at every corner (``penalty`` row), which prints F_add split into the idle source, the idle coils and the idle device. The planted fault ``hi_match_lowpass`` (HI match made low-pass again) must fail the project's row ``hi_rejection`` (15 dB or more). At 0.45 pF on M1 the low-pass match raises the penalty only to 0.40 dB at tt, so it can't fail ``spec:penalty`` without a weaker design. The ``model`` bench measures F_add over the selectable F with the project's measurement package at every corner (project row ``fadd_lo``, at most 0.259, the most that the 1 dB penalty allows), and the planted fault ``hi_gate_coil_tenfold`` (Lg2 of 30 nH in place of 3 nH) must fail that row.
    * - 2
      - The NF budget did not add up (items summing to 2.7 dB against a 3.8 dB total).
      - serious

@@ -80,3 +80,15 @@ layout/core.py draws the core, and every row of the macro is judged on its extra
 - **Two records wrote into one folder.** `make crossings` and `make selftest-mismatch`, started side by side, both ran the function bench into build/signoff/sweep_function, and signoff refused the second run ("another run is using"), so the crossing record had no self-test figure. Each record's runs now have a folder named after its make target.
 - **Control vectors were lost across transients.** Loop variables first set after a `tran` lived in that run's plot and were gone after the next one. Every variable is created in the const plot before the first transient.
 - **The self-test stalled only with the sequencer in the simulation.** With the sequencer acting through ngspice's co-simulation (d_cosim, Verilator), both self-test benches on the schematic at ss_hot and ff_cold had not finished after 60 minutes, twice, while tt and ss_cold took about 6 minutes. With the same sequence driven by the tester's sources (PWL enables, a pulse clock and a PWL threshold, each through 50 ohm with 80 ps edges), the function bench took about 197 s at tt, ss_hot and ff_cold alike (`signoff sim signoff/wadband.toml function --corner X -j 1`, 2026-12-24). So the stall comes with the co-simulation and not with the circuit, and the benches keep the tester's sources until the sequencer's co-simulation is built again.
+
+## Model and measurement
+
+- **20 ps steps warp the model's resonances.** On the model, trapezoidal steps of 20 ps at 5.25 GHz moved the resonances by about 4 percent, and the detector's fall at -30 dBm read 11.9 mV in place of 22.2 mV (22.3 mV at 1 ps). The model's records run at 2 ps. The model bench keeps 20 ps for the detector block's law, to stay near a quarter of a minute a corner; against 1 ps that reads the fall at 0.1 V about 3 percent low at 2.14 GHz and 8 percent low at 5.25 GHz.
+- **A log sweep read S21 low.** An `ac dec 50` sweep interpolated at a band centre read S21 0.32 dB low, so the model bench uses a linear 10 MHz grid that holds both centres.
+- **The detector staircase did not settle.** Falling levels recover at the slew of the detector's source, and at ss_cold its tail (about 23 ns) missed the 1 percent check in 100 ns. The staircase rises only, with 150 ns a level.
+- **A least-squares fit lost the capacitance.** Fitting X = omega L - 1/(omega C) with columns 1e20 apart dropped C. The columns are scaled to the window's centre.
+- **The fit failed on the schematic core.** The model bench on the schematic (`--schematic`) stopped at tt and ss_hot with a singular matrix in the Levenberg-Marquardt step, and once that was mended the model refused the fit at tt because r_p, the loss of the 5.25 GHz shunt coil, had drifted to zero (`Parameter r_p is out of bounds`). On the schematic the fit cannot see r_p, so its column of the Jacobian vanishes. The step now scales a zero diagonal entry by a small floor, and each parameter stays within a factor of 1e10 of its start. The model rows then read 0.29 and 0.05 dB at tt on the schematic (`signoff sim signoff/wadband.toml model --corner tt,ff_cold --schematic`, 2026-12-24, commit 91567f8).
+- **A numpy warning became a figure.** signoff reads `name = value` lines from a command bench's standard error too, and a numpy overflow warning was read as a figure named "trial". The fit now rejects non-finite trial steps and silences the warning inside the fit.
+- **Per-device noise needs a summary count.** ngspice's `noise` keeps each generator's contribution only when it is given a points-per-summary argument. With it, the kit's OSDI transistors and rppd resistors each appear, and their sum matches the total output noise within 1e-6. Changing M2's noise with `altermod` was silently ignored, so M2's share of F_add comes from its generators and not from an on and off pair of runs.
+- **The gain peak is not the input resonance.** The measurement's first known-case test expected the S21 peak of a series-matched stage at its input resonance, and it sat 4 to 6 percent lower, because |Gm| carries a 1/omega factor. The test states the peak (2.05 and 4.92 GHz), and `band_centre` is documented as the gain peak.
+- **Simulator files are generated, not committed.** The measurement's known-case inputs (raw files in binary and ASCII, printed and wrdata tables, and the broken ones) are written by the test session from the stage's equations into a temporary folder (tests/known_cases.py), so no waveform-format file is committed.
