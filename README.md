@@ -2,7 +2,7 @@
 
 wadband is a concurrent dual-band low-noise amplifier hard macro on IHP SG13G2, built from sg13_lv devices at 1.2 V. A 2.14 GHz input and a 5.25 GHz input each drive their own inductively degenerated common-source device. The two devices share one common-gate cascode and one dual-resonant load, and a source follower drives the single 50 ohm output, so both bands are amplified at once. The 5.25 GHz input has a band-pass network (series MIM, shunt coil, series gate coil), which keeps that branch's own source noise out of the 2.14 GHz band. For production test, a square-law detector on the load node and a StrongARM latch compare the amplified level against a threshold pin, so a DC tester can screen each band's gain.
 
-Every block is at transistor level. The core (M1, M2, the shared cascode M3, the bias and their MIM and resistor parts) is drawn by layout/core.py (`make layout`, a klayout.db script that places the kit's PCells), and every row of the macro is judged on the core's capacitance extraction at the four corners, with mismatch samples where matching matters; the buffer, detector and latch are judged on their schematics. The self-test sequencer in SystemVerilog, the behavioural model, the measurement of F_add and the datasheet are not built yet (see Open items), so the self-test benches drive the test sequence from the tester's own sources.
+Every block is at transistor level. The core (M1, M2, the shared cascode M3, the bias and their MIM and resistor parts) is drawn by layout/core.py (`make layout`, a klayout.db script that places the kit's PCells), and every row of the macro is judged on the core's capacitance extraction at the four corners, with mismatch samples where matching matters; the buffer, detector and latch are judged on their schematics. A behavioural model in Verilog-A is fitted to the transistors at every corner with the project's own measurement of F_add and branch gain (section Model and measurement). The self-test sequencer in SystemVerilog and the datasheet are not built yet (see Open items), so the self-test benches drive the test sequence from the tester's own sources.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -57,7 +57,7 @@ All from the sign-off run named under Results, on the extracted core, unless ano
 The test power is -30 dBm into each driven input. The detector sees 0.61 of the load node through a capacitive divider, and its gate takes 0.6 of its drain, which keeps it in its square law and inside the latch's 0.45 to 0.85 V range at that power at every corner (row test_det_level), and also at the crossing corners (the crossing runs record).
 
 1. The tester finds the idle detector level through the latch: RF off, both bands on, VTH bisected from 0.40 to 0.90 V over 13 short runs until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
-2. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest wake-up of the enable bench (62.1 ns), then makes one dummy compare with VTH 100 mV on the other side of V_flip, so a latch that fails to regenerate reads wrong, and three judged compares. The step's result is the majority of the three.
+2. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest wake-up of the enable bench (67.8 ns, wake_lo at ss_hot on the extracted core), then makes one dummy compare with VTH 100 mV on the other side of V_flip, so a latch that fails to regenerate reads wrong, and three judged compares. The step's result is the majority of the three.
 3. A band at 8 dB or less shifts det by no more than its row's limit below, 2 mV short of S, so it reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot) and reads 1. A band between the two may read either way, which is the price of the guard.
 
 | Case | S in VTH = V_flip - S | Largest shift of a band at the 8 dB S21 limit, row limit | Guard |
@@ -67,14 +67,27 @@ The test power is -30 dBm into each driven input. The detector sees 0.61 of the 
 
 On the extracted core, limit_shift_hi reads 7.08 mV at ss_cold (7.96 mV on the schematic), so both guards are met. The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). The planted fault `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) must fail the self-test row. In the fault check of the sign-off run under Results it took the 2.14 GHz tone gain to 5.2 to 6.4 dB, and the self-test flagged the low band at every corner. The sequencer that will run these steps on chip is not built yet.
 
+## Model and measurement
+
+model/wadband.va (module `wadband_model`, the macro's pins less VTH, CLK and DEC) describes the macro by its equations, with ddt() alone:
+
+- the 2.14 GHz input as r_lo + s l_lo + 1/(s c_lo), and the 5.25 GHz input as its band-pass (series c_p, shunt l_p + r_p, then r_hi + s l_hi + 1/(s c_hi)); each branch drives gm times the voltage on its c into the load, scaled by its enable and by its gain ratio with the other band off (the shared cascode then carries one branch alone);
+- the dual-resonant load g_load || s c_1 || (r_1 + s l_1) || (r_2 + s l_2 + 1/(s c_2)), and the follower as a_buf (1 + s tau_zero)/(1 + s tau_pole) behind r_o + s l_o + 1/(s c_o);
+- noise at 2.14 GHz as white noise in series with RFIN_LO, f_own (F - 1 with the 5.25 GHz band off) plus f_add while EN_HI is high, in units of 4 k T0 Rs;
+- the detector as det = v_idle - k_det m / sqrt(1 + m / m_sat), where m is the load voltage's mean square through a first-order filter of tau_det, with a soft floor at VSS.
+
+`make model` builds it with OpenVAF into build/model/wadband.osdi, and CI builds it before `signoff run`. The `model` bench (benches/model.py, a command bench whose cells are core, buffer and detector) fits it at each corner, on the extracted core: the LNA with the buffer and detector in AC (each input, the load node and the output impedance from 0.5 to 10 GHz on a 10 MHz grid), .noise at 2.14 GHz (concurrent, with the idle branch's passives silent, and with the 5.25 GHz band off), and the detector block alone with a rising staircase of tones. It fits the input networks, the load and the output by least squares, takes each gm and the follower's gain at the band centres, and takes F_add and the detector law from the measurement package. It then simulates the model with .sp and .noise in the same bench, checks the compiled model against the fitted equations within 0.01 dB, and prints s21_err_lo_db and s21_err_hi_db (rows model_lo and model_hi), the fitted gains, F_add, the detector law and each fit's error. The project's row fadd_lo holds F_add over the selectable F to 0.259, the most that the 1 dB penalty allows, and the planted fault `hi_gate_coil_tenfold` (Lg2 of 30 nH in place of 3 nH) must fail it. In the CI run named under Results the model's S21 lay within 0.19 dB of the transistors' at 2.14 GHz and within 0.10 dB at 5.25 GHz at every corner, F_add over the selectable F was 0.049 to 0.066, and the fault took it to 0.91 to 1.12.
+
+The measurement is a small package, python/wadband/ (measure.py and spice.py), installed into build/venv from python/pyproject.toml. It reads what ngspice writes (raw files in binary or ASCII, `print` and `wrdata` tables) and returns each figure with its unit: branch gain in dB, F_add from each generator's part of one noise run or from a run with the idle branch's sources silent, the noise factor, a band's gain peak, and the worst of several figures. A missing file, an empty or truncated one, a garbled line, a missing vector, a frequency outside the data or a noise difference below zero raises MeasurementError. Its tests (tests/test_measure.py, tests/test_spice_readers.py) read inputs that tests/cases/make_known_case.py writes from the series-matched stage's equations: gm = 50 mS with Cgs = 300 fF (fT 26.5 GHz, driven at 2.14 GHz) and 150 fF (fT 53 GHz, idle), whose branch gains (21.865 and 20.091 dB) and F_add at 2.14 GHz (0.2212) the test works out itself, plus unequal figures in both orders wherever a worst or a band is picked, and broken inputs that must fail. tests/test_model_fit.py checks the bench's fits on known networks.
+
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. Figures on the extracted core come from the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN; only layout/core.py's header comment and documents changed after it). The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24, verdict SIGNOFF OPEN), with the core's estimated wire loads. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
+Every row of the specification and every row that the project adds is in the table. Figures on the extracted core come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 396c16c with an empty HOME (2026-12-24, verdict SIGNOFF OPEN). Every figure that it shares with the earlier local run of commit c14bdbe's tree is equal to the last digit. The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24, verdict SIGNOFF OPEN), with the core's estimated wire loads; the model and fadd_lo rows came later and were not run there. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
 
-On the extracted core every built row is met at every corner. The model, logic, reset, routed and slack rows wait for the model and the sequencer. The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner, and its smallest margin was 6.55 mV (ss_hot, each tone alone). The four planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), and `lo_degeneration_tenfold` by selftest.
+On the extracted core every built row is met at every corner. The logic, reset, routed and slack rows wait for the sequencer. The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner, and its smallest margin was 6.55 mV (ss_hot, each tone alone). The five planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB), and `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12, with S21 at 5.25 GHz down to -1.6 to -2.9 dB).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of the tree of commit c14bdbe in the working checkout (2026-12-24), on the extracted core. The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24), on the schematic.
+Figures from the sign-off run of CI on a clean clone of commit 396c16c (2026-12-24), on the extracted core. The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24).
 
 | Row | Limit | Schematic tt | Schematic worst | Where | Extracted tt | Extracted worst | Where | Met |
 |---|---|---|---|---|---|---|---|---|
@@ -93,19 +106,28 @@ Figures from the sign-off run of the tree of commit c14bdbe in the working check
 | wrong latch decisions over the low, high and both steps, with and without RF (selftest) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
 | least mu factor from 0.1 to 20 GHz, each input to RFOUT (stability) | 1  min | 1.024 | 1.018 | ff_cold | 1.024 | 1.018 | ff_cold | yes |
 | from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.01454 us | ss_cold | 0 us | 0.05666 us | ss_cold | yes |
-| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | not measured | not measured |  | not measured | not measured |  | no |
-| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | not measured | not measured |  | not measured | not measured |  | no |
+| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | not measured | not measured |  | 0.1838 dB | 0.1838 dB | tt | yes |
+| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | not measured | not measured |  | 0.07819 dB | 0.09243 dB | ff_cold | yes |
 | self-checking sequencer testbench around the model (logic) | 0 checks max | not measured | not measured |  | not measured | not measured |  | no |
 | outputs unknown after reset, in Icarus (reset) | 0 outputs max | not measured | not measured |  | not measured | not measured |  | no |
 | routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | not measured | not measured |  | not measured | not measured |  | no |
 | worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | not measured | not measured |  | not measured | not measured |  | no |
 | IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -5.227 dBm | -7.81 dBm | ss_hot | -3.942 dBm | -6.754 dBm | ss_hot | yes |
 | NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.055 dB | 2.476 dB | ss_hot | 2.046 dB | 2.506 dB | ss_hot | yes |
+| wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
+| EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 28.5 ns | 35.98 ns | ss_hot | 30.37 ns | 37.85 ns | ss_hot | yes |
+| EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 25.65 ns | 33.26 ns | ss_hot | 27.55 ns | 35.17 ns | ss_hot | yes |
+| EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 50.93 ns | 62.15 ns | ss_hot | 54.67 ns | 67.75 ns | ss_hot | yes |
+| gain at -32 dBm minus gain at -22 dBm into RFIN_LO at 2.14 GHz, both bands enabled (compress_lo) | 1 dB max | 0.1645 dB | 0.3054 dB | ss_hot | 0.126 dB | 0.2408 dB | ss_hot | yes |
+| gain at -32 dBm minus gain at -22 dBm into RFIN_HI at 5.25 GHz, both bands enabled (compress_hi) | 1 dB max | 0.1337 dB | 0.2293 dB | ss_hot | 0.1392 dB | 0.237 dB | ss_hot | yes |
+| load node peak against VSS with both tones at -30 dBm, bounded by the sg13_lv SOA of the follower gate and M3 drain (test_node_peak) | 1.6 V max | not run at tt | 1.498 V | ff_cold | not run at tt | 1.496 V | ff_cold | yes |
+| peak drain-source voltage of the shared cascode with both tones at -30 dBm (test_m3_vds) | 1.6 V max | not run at tt | 0.849 V | ff_cold | not run at tt | 0.847 V | ff_cold | yes |
+| detector level with both tones at -30 dBm and both bands on, inside the latch's input range (test_det_level) | 0.45 to 0.85 V | 0.5943 V | 0.5732 V | ff_cold | 0.5962 V | 0.5741 V | ff_cold | yes |
+| detector shift of a 2.14 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, low band alone (limit_shift_lo) | 6 mV max | 3.796 mV | 5.835 mV | ss_cold | 3.606 mV | 5.481 mV | ss_cold | yes |
+| detector shift of a 5.25 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, high band alone (limit_shift_hi) | 7.5 mV max | 5.544 mV | 7.961 mV | ss_cold | 4.843 mV | 7.075 mV | ss_cold | yes |
 | gain from RFIN_LO minus gain from RFIN_HI, both at 2.14 GHz, both bands enabled (hi_rejection) | 15 dB min | 25.88 dB | 25.37 dB | ss_hot | 25.99 dB | 25.29 dB | ss_cold | yes |
 | M2 current in the selectable noise run over its concurrent current (selectable_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | 1.116e-06 | 1.593e-06 | ss_hot | yes |
 | M1 current in the selectable noise run over its concurrent current (selectable_m1_on) | 0.9 to 1.1 | 1.026 | 1.033 | ss_hot | 1.026 | 1.033 | ss_hot | yes |
-| gain at -32 dBm minus gain at -22 dBm into RFIN_LO at 2.14 GHz, both bands enabled (compress_lo) | 1 dB max | 0.1645 dB | 0.3054 dB | ss_hot | 0.126 dB | 0.2408 dB | ss_hot | yes |
-| gain at -32 dBm minus gain at -22 dBm into RFIN_HI at 5.25 GHz, both bands enabled (compress_hi) | 1 dB max | 0.1337 dB | 0.2293 dB | ss_hot | 0.1392 dB | 0.237 dB | ss_hot | yes |
 | loaded Q of the load's 2.14 GHz peak, LNA loaded by the buffer and the detector (loaded_q_lo) | 5  max | 4.464 | 4.464 | tt | 4.272 | 4.292 | ss_hot | yes |
 | loaded Q of the load's 5.25 GHz peak, LNA loaded by the buffer and the detector (loaded_q_hi) | 5  max | 3.158 | 3.498 | ss_cold | 2.999 | 3.395 | ss_cold | yes |
 | follower gain into 50 ohm at 2.14 GHz (buffer_loss_lo) | -4 dB min | -3.45 dB | -3.45 dB | tt | -3.45 dB | -3.45 dB | tt | yes |
@@ -117,28 +139,22 @@ Figures from the sign-off run of the tree of commit c14bdbe in the working check
 | M1 current with EN_LO left open and EN_HI high, over its current with both driven high (open_lo_m1_off) | -0.01 to 0.01 | 1.665e-06 | 2.391e-06 | ss_hot | 1.665e-06 | 2.391e-06 | ss_hot | yes |
 | least mu factor from 1 to 20 GHz, each input to RFOUT, VDD through 1 nH with 0.1 and 0.2 ohm (stability_above_1g) | 1  min | 1.453 | 1.325 | ff_cold | 1.463 | 1.338 | ff_cold | yes |
 | RFOUT swing 20 to 30 ns after a 0.2 pC kick over the first swing, VDD through 1 nH and 0.1 ohm, both bands on (ring_down) | 0.1  max | 9.289e-08 | 1.877e-07 | ss_hot | 9.075e-08 | 2.157e-07 | ss_hot | yes |
-| EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 28.5 ns | 35.98 ns | ss_hot | 30.37 ns | 37.85 ns | ss_hot | yes |
-| EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 25.65 ns | 33.26 ns | ss_hot | 27.55 ns | 35.17 ns | ss_hot | yes |
-| EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 50.93 ns | 62.15 ns | ss_hot | 54.67 ns | 67.75 ns | ss_hot | yes |
 | supply current with both enables driven low (standby) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | 0.234 uA | 0.5913 uA | ss_hot | yes |
 | supply current with both enable pins left open (supply_both_open) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | 0.234 uA | 0.5913 uA | ss_hot | yes |
 | S21 at 2.14 GHz, both bands enabled, every mismatch sample (s21_lo_mismatch) | 8 dB min | 15.89 to 16.54 dB | 13.62 dB | ss_cold sample 6 | 15.45 to 15.76 dB | 13.03 dB | ss_cold sample 1 | yes |
 | S21 at 5.25 GHz, both bands enabled, every mismatch sample (s21_hi_mismatch) | 8 dB min | 15.84 to 16.26 dB | 14.83 dB | ss_cold sample 3 | 16.13 to 16.55 dB | 15.04 dB | ss_cold sample 2 | yes |
 | NF at 2.14 GHz, both bands enabled, from .noise, every mismatch sample (nf_lo_mismatch) | 5 dB max | 2.009 to 2.1 dB | 2.521 dB | ss_hot sample 8 | 2.03 to 2.067 dB | 2.534 dB | ss_hot sample 7 | yes |
-| load node peak against VSS with both tones at -30 dBm, bounded by the sg13_lv SOA of the follower gate and M3 drain (test_node_peak) | 1.6 V max | not run at tt | 1.498 V | ff_cold | not run at tt | 1.496 V | ff_cold | yes |
-| peak drain-source voltage of the shared cascode with both tones at -30 dBm (test_m3_vds) | 1.6 V max | not run at tt | 0.849 V | ff_cold | not run at tt | 0.847 V | ff_cold | yes |
-| detector level with both tones at -30 dBm and both bands on, inside the latch's input range (test_det_level) | 0.45 to 0.85 V | 0.5943 V | 0.5732 V | ff_cold | 0.5962 V | 0.5741 V | ff_cold | yes |
-| detector shift of a 2.14 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, low band alone (limit_shift_lo) | 6 mV max | 3.796 mV | 5.835 mV | ss_cold | 3.606 mV | 5.481 mV | ss_cold | yes |
-| detector shift of a 5.25 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, high band alone (limit_shift_hi) | 7.5 mV max | 5.544 mV | 7.961 mV | ss_cold | 4.843 mV | 7.075 mV | ss_cold | yes |
 | latch switching point minus VTH at 0.6 V, with mismatch, so the forced compares at 100 mV from the calibrated flip point stay inside 0.45 to 0.85 V (latch_offset) | 25 mV max | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | yes |
 | switching point after a forced low decision minus that after a forced high one, with mismatch, which the calibration cannot cancel (latch_memory) | 2 mV max | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | yes |
-| wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
+| F_add at 2.14 GHz over the selectable F, both from .noise on the fitted blocks; 0.259 is 10^(1/10) - 1, the most that the 1 dB penalty limit of the specification allows (fadd_lo) | 0.259  max | not measured | not measured |  | 0.05711 | 0.06559 | ss_hot | yes |
 <!-- end of results table -->
 The coils and load capacitors were centred on the extraction of the drawn core, whose wiring adds more capacitance than the schematic's estimates, so on the schematic the input matches are weaker (S11 -9.3 dB at 2.14 GHz and -9.8 dB at 5.25 GHz at worst) than on the extracted core (-12.3 and -11.6 dB at worst; design notes, section Drawn core).
 
 ## Records outside CI
 
 - **Crossings** (`make crossings`, the crossing runs record in doc/): the two self-test benches (function, function_single), the benches sp, ports, nf_lo, nf_hi, stab, ringdown, startup, open_enables (EN_LO, EN_HI and both left open), lna_block, buffer_block, latch_block, large_signal and enable, once each at ss with -20 C and 1.32 V, ss with bcs passives (-20 C, 1.08 V), ff with 85 C and 1.08 V with bcs and with wcs passives, and typical transistors with wcs and with bcs passives. The run at commit 89f11e1 (2026-12-24) met every row at all six, and the self-test made no wrong decision at any of them. The closest margins were standby at 8.0 uA against 10 uA and test_det_level at 0.457 V against 0.45 V (both ff, 85 C, 1.08 V), and s11_lo at -8.4 dB against -7 dB (ss, -20 C, bcs passives). The least detector shift of a band at the design's gain was 18.4 mV (2.14 GHz alone, ff, 85 C, 1.08 V, wcs passives).
+- **Detector response on the model** (`make detector-record`, the detector response record in doc/): the detector's fall from idle for one tone from -40 to -10 dBm into each input, from the model fitted at each corner on the extracted core, at 2 ps steps. The run at commit 1c5837c (2026-12-24) read 21.6 mV at -30 dBm at 2.14 GHz and 26.1 mV at 5.25 GHz at tt, and 16.8 mV at 2.14 GHz at ss_hot, the least.
+- **Self-test boundary on the model** (`make selftest-boundary`, the self-test boundary record in doc/): the band gain below which the self-test flags a part, from the model fitted at each corner, nominal and with 8 mismatch samples of the blocks. In the run at commit 1c5837c (2026-12-24) every single-band boundary lay between the 8 dB limit and the part's own S21 at every corner and in every sample (8.98 to 11.98 dB).
 - **Self-test with mismatch** (`make selftest-mismatch`, the self-test with mismatch record in doc/): both self-test benches, nominal and with 8 mismatch samples, at tt and ss_cold, where the gain is least and the latch offset largest. The run at commit 89f11e1 (2026-12-24) made no wrong decision in any of its 36 runs. The latch offsets that the calibration took up reached -11.3 to 18.5 mV at ss_cold, and the smallest margin between det and VTH at a judged compare was 7.89 mV (ss_cold, each tone alone).
 
 ## Use
@@ -149,18 +165,21 @@ make blocks              # the LNA, the buffer with the detector, and the latch 
 make layout              # build/gds/core.gds from layout/core.py
 make extracted           # Magic's extraction of the core, with parallel fingers written as m
 make plot                # doc/core_layout.png from the GDS
-make test                # the extracted core, the project's tests, then signoff run on each configuration in signoff/
+make test                # the extracted core, the model, the project's tests, then signoff run on each configuration in signoff/
+make model               # build/model/wadband.osdi from model/wadband.va with OpenVAF
 make crossings           # the crossing runs record, outside CI
 make selftest-mismatch   # the self-test with mismatch record, outside CI
+make detector-record     # the detector response on the model, outside CI
+make selftest-boundary   # the self-test's pass and fail boundary on the model, outside CI
 ```
 
 A single bench at one corner runs with `signoff sim signoff/wadband.toml BENCH --corner tt`. `python3 scripts/results_table.py --label "..." --schematic-run DIR --schematic-label "..."` rewrites the results table above from the last sign-off run and a run on the schematic.
 
-The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, GNU make, patch and Python 3 with venv (pytest is installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
+The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, GNU make, patch and Python 3 with venv (pytest, numpy and the project's package python/ are installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
 
 ## Run time
 
-On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN; only layout/core.py's header comment and documents changed after it) took 25.3 minutes on 8 cores (135 CPU minutes): 17.3 minutes for the macro's rows and 8.0 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners. `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) took 16 s. At tt, with eight runs side by side, the function bench took 247 s and function_single 279 s (529 and 597 s on Magic's netlist with one instance a finger). On the schematic, CI on a clean clone of commit eba247f took 24.7 minutes.
+On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN) took 25.3 minutes on 8 cores (135 CPU minutes): 17.3 minutes for the macro's rows and 8.0 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners, two corners at a time (signoff gives each of the five faults an equal share of the cores). CI on a clean clone of commit 396c16c, which added the model bench and its fault, took 44.5 minutes in all (22.9 minutes for the macro's rows, 21.0 for the faults), on a host that was then running about a third slower: the model bench at tt alone took 15.6 s against 11.5 s an hour earlier, and the faulted function runs at ss_hot and ff_cold took 627 and about 620 s against 316 s at tt, with equal step counts. The model bench adds about 15 s a corner. The rows of the longest project benches (function_single, enable, compress, large_signal) now open the project's rows in signoff/wadband.toml, since signoff runs the rows in the order written and function_single had waited behind the short benches until 952 s into that run. `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) took 16 s. At tt, with eight runs side by side, the function bench took 247 s and function_single 279 s (529 and 597 s on Magic's netlist with one instance a finger). On the schematic, CI on a clean clone of commit eba247f took 24.7 minutes.
 
 ## Open items
 
@@ -171,10 +190,12 @@ On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of th
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, core, lna, buffer, detector, latch, and the macro wadband |
+| model/wadband.va | the behavioural model in Verilog-A |
+| python/wadband/ | the measurement of F_add and branch gain from ngspice output, as a package |
 | models/coil.spice | lumped coils with Q = 10 at their band, and the load coil with Q = 10 at both bands |
 | benches/ | ngspice decks, one for each bench of the sign-off configuration; the two self-test decks share selftest_bench.inc, and five decks share the static pin ties |
 | signoff/ | the sign-off configurations, the locked limits and the open list |
 | crossings/, mismatch/ | configurations for the crossing corners and for the self-test with mismatch, both outside CI |
-| scripts/ | the sweep that writes the crossing and mismatch records, and the README's results table |
-| tests/ | netlist rules (pytest), their inputs in tests/cases/, and the planted circuit faults |
-| doc/ | design review, design notes, and the crossing and self-test mismatch records |
+| scripts/ | the sweep that writes the crossing and mismatch records, the records made with the model, the finger merge of the extraction, and the README's results table |
+| tests/ | the project's tests (pytest: netlist rules, the measurement with its known case, the model's fits, the finger merge), the generator of their inputs in tests/cases/, and the planted faults |
+| doc/ | design review, design notes, the layout plot, and the records made outside CI |
