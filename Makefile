@@ -79,8 +79,16 @@ venv: $(VENV)/installed
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# signoff gives each planted fault an equal share of its -j for the fault's reruns (cores
+# divided by the number of faults, at least one), and a share of one core runs them one
+# after another. The self-test's gain fault reruns the function bench at four corners: with
+# five faults and -j 8 those four runs took 1197 s back to back in CI. Four times the
+# number of faults lets them run at once. Each ngspice run has one thread, so the extra
+# runs of the spec phase share the machine's cores.
+SIGNOFF_JOBS ?= 20
+
 signoff:
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
 test: extracted model pytest signoff
 

@@ -81,6 +81,8 @@ layout/core.py draws the core, and every row of the macro is judged on its extra
 - **Control vectors were lost across transients.** Loop variables first set after a `tran` lived in that run's plot and were gone after the next one. Every variable is created in the const plot before the first transient.
 - **The self-test stalled only with the sequencer in the simulation.** With the sequencer acting through ngspice's co-simulation (d_cosim, Verilator), both self-test benches on the schematic at ss_hot and ff_cold had not finished after 60 minutes, twice, while tt and ss_cold took about 6 minutes. With the same sequence driven by the tester's sources (PWL enables, a pulse clock and a PWL threshold, each through 50 ohm with 80 ps edges), the function bench took about 197 s at tt, ss_hot and ff_cold alike (`signoff sim signoff/wadband.toml function --corner X -j 1`, 2026-12-24). So the stall comes with the co-simulation and not with the circuit, and the benches keep the tester's sources until the sequencer's co-simulation is built again.
 
+- **The gain fault's reruns ran one after another.** signoff gives each planted fault cores divided by the number of faults for its reruns. With the fifth fault (hi_gate_coil_tenfold) and -j 8 that share fell from two cores to one, and `lo_degeneration_tenfold` ran its four function runs back to back: the fault phase took 1258 s in CI of commit 396c16c and 1367 s in CI of commit 69f73c4, against 481 s in the last run with four faults. `make signoff` now passes -j 20, four cores a fault, so the four runs go at once; ngspice runs have one thread each, and the spec phase's runs share the eight cores.
+
 ## Model and measurement
 
 - **20 ps steps warp the model's resonances.** On the model, trapezoidal steps of 20 ps at 5.25 GHz moved the resonances by about 4 percent, and the detector's fall at -30 dBm read 11.9 mV in place of 22.2 mV (22.3 mV at 1 ps). The model's records run at 2 ps. The model bench keeps 20 ps for the detector block's law, to stay near a quarter of a minute a corner; against 1 ps that reads the fall at 0.1 V about 3 percent low at 2.14 GHz and 8 percent low at 5.25 GHz.
