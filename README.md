@@ -179,7 +179,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN) took 25.3 minutes on 8 cores (135 CPU minutes): 17.3 minutes for the macro's rows and 8.0 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners, two corners at a time (signoff gives each of the five faults an equal share of the cores). CI on a clean clone of commit 396c16c, which added the model bench and its fault, took 44.5 minutes in all (22.9 minutes for the macro's rows, 21.0 for the faults), on a host that was then running about a third slower: the model bench at tt alone took 15.6 s against 11.5 s an hour earlier, and the faulted function runs at ss_hot and ff_cold took 627 and about 620 s against 316 s at tt, with equal step counts. The model bench adds about 15 s a corner. The rows of the longest project benches (function_single, enable, compress, large_signal) now open the project's rows in signoff/wadband.toml, since signoff runs the rows in the order written and function_single had waited behind the short benches until 952 s into that run. `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) took 16 s. At tt, with eight runs side by side, the function bench took 247 s and function_single 279 s (529 and 597 s on Magic's netlist with one instance a finger). On the schematic, CI on a clean clone of commit eba247f took 24.7 minutes.
+On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN) took 25.3 minutes on 8 cores (135 CPU minutes): 17.3 minutes for the macro's rows and 8.0 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners, two corners at a time (it had four faults then, and signoff gives each fault an equal share of the cores). CI on a clean clone of commit d59581c with an empty HOME (2026-12-24, 17:44 to 18:11, 8 cores, verdicts SIGNOFF PASS for the core and SIGNOFF OPEN for the macro) took 27.2 minutes in all: 1292 s for the macro's rows and 291 s for its five planted faults. The host then ran about a third slower than in the c14bdbe run (the model bench at tt alone took 15.6 s against 11.5 s earlier the same day, and the function bench at tt took 340 s in CI against 237 s). The model bench adds about 15 s a corner. signoff gives each planted fault the cores of -j divided by the number of faults, and with the fifth fault and -j 8 the four function runs of `lo_degeneration_tenfold` went one after another, so CI of commits 396c16c and 69f73c4 took 44.5 and 44.9 minutes (faults 1258 and 1367 s); `make signoff` now passes -j 20, four cores a fault. The rows of the longest project benches (function_single, enable, compress, large_signal) open the project's rows in signoff/wadband.toml, since signoff runs the rows in the order written and function_single had waited behind the short benches until 952 s into the run of 396c16c. `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) took 16 s. At tt, with eight runs side by side, the function bench took 247 s and function_single 279 s (529 and 597 s on Magic's netlist with one instance a finger). On the schematic, CI on a clean clone of commit eba247f took 24.7 minutes.
 
 ## Open items
 
