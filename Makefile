@@ -83,9 +83,9 @@ pytest: venv
 # divided by the number of faults, at least one), and a share of one core runs them one
 # after another. The self-test's gain fault reruns the function bench at four corners: with
 # five faults and -j 8 those four runs took 1197 s back to back in CI. Four times the
-# number of faults lets them run at once. Each ngspice run has one thread, so the extra
-# runs of the spec phase share the machine's cores.
-SIGNOFF_JOBS ?= 20
+# number of faults (six) lets them run at once. Each ngspice run has one thread, so the
+# extra runs of the spec phase share the machine's cores.
+SIGNOFF_JOBS ?= 24
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done

@@ -50,14 +50,23 @@ while band lt 2
     end
     reset
     tran 5p 70n
-    if length(time) lt 1000
+    if time[length(time) - 1] lt 70n - 1p
       echo "ERROR: transient of band $&band stopped early"
       quit 1
     end
+
+    * A failed meas keeps the previous run's integral, so both start from a value
+    * that no tone gives.
+    let ic = 1e3
+    let is = 1e3
     let c = v(rfout)*cos(2*pi*$freq*time)
     let s = v(rfout)*sin(2*pi*$freq*time)
     meas tran ic integ c from=$t_from to=70n
     meas tran is integ s from=$t_from to=70n
+    if (ic eq 1e3) | (is eq 1e3)
+      echo "ERROR: tone integral of band $&band failed"
+      quit 1
+    end
     let amp_out = 2*sqrt(ic^2 + is^2)/(70n - $t_from)
     set amp_{$&band}_{$&k} = "$&amp_out"
     let k = k + 1

@@ -57,34 +57,48 @@ save v(clk) v(dec) v(kdet_low) v(kdet_high) i(vsupply)
 tran 100p 790n
 
 * DECISIONS AND DELAY
-* The signs alternate, so DEC must be high after every odd compare and toggle on every edge.
+* The signs alternate, so DEC must rise after every odd compare and stay low through
+* every even one. DEC returns to zero while CLK is low, so it must also be low just
+* before each edge.
 let half = supply/2
 let errors = 0
 let failed = 0
 let delay_worst = 0
+let delays = 0
 let k = 1
 while k lt 19
   let edge = 20n + 40n*k
   let sample_time = edge + 15n
   let start_time = edge - 5n
+  let clear_time = edge - 1n
   let level = -1
+  let cleared = -1
+  let highest = -1
   meas tran level find v(dec) at=$&sample_time
-  if level lt -0.5
+  meas tran cleared find v(dec) at=$&clear_time
+  meas tran highest max v(dec) from=$&edge to=$&sample_time
+  if (level lt -0.5) | (cleared lt -0.5) | (highest lt -0.5)
     let failed = failed + 1
   else
     let expected = k - 2*floor(k/2)
     let got = level gt half
-    if expected ne got
+    if (expected ne got) | (cleared gt half)
       let errors = errors + 1
     end
-  end
-  let delay = -1
-  meas tran delay trig v(clk) val=$&half rise=1 td=$&start_time targ v(dec) val=$&half cross=1 td=$&start_time
-  if delay lt 0
-    let failed = failed + 1
-  else
-    if delay gt delay_worst
-      let delay_worst = delay
+    if (expected eq 0) & (highest gt half)
+      let errors = errors + 1
+    end
+    if (expected eq 1) & (got eq 1)
+      let delay = -1
+      meas tran delay trig v(clk) val=$&half rise=1 td=$&start_time targ v(dec) val=$&half rise=1 td=$&start_time
+      if delay lt 0
+        let failed = failed + 1
+      else
+        let delays = delays + 1
+        if delay gt delay_worst
+          let delay_worst = delay
+        end
+      end
     end
   end
   let k = k + 1
@@ -127,8 +141,12 @@ if failed gt 0
   echo "error: $&failed decision or delay measures found nothing"
 else
   echo "errors = $&errors"
-  let delay_ns = delay_worst*1e9
-  echo "delay_ns = $&delay_ns"
+  if delays gt 0
+    let delay_ns = delay_worst*1e9
+    echo "delay_ns = $&delay_ns"
+  else
+    echo "no compare decided high, so no delay was measured"
+  end
 end
 if current gt 0
   echo "error: supply current measure found nothing"

@@ -12,7 +12,8 @@ rclock clock_source clk 50
 
 * INPUTS
 * VTH holds the common level. det is rewritten before each run: the compare at
-* 10 ns is forced 100 mV to one side and the one at 50 ns is the trial.
+* 10 ns is forced 100 mV to one side and the one at 50 ns is the trial. DEC
+* returns to zero when CLK falls, so each decision is read 15 ns after its edge.
 vvth vth_source 0 dc {common}
 rvth vth_source vth 50
 cvth vth 0 3p
@@ -40,9 +41,9 @@ let forced = 0
 let level = 0
 
 * BISECTION
-* DEC is high when det is below the switching point. Side 0 forces DEC low
-* before each trial and side 1 forces it high, as the self-test's forced compares
-* do, so the two switching points differ by whatever the latch remembers.
+* DEC is high when det is below the switching point. On side 0 the compare
+* before each trial decides low and on side 1 it decides high, so the two
+* switching points differ by whatever the latch remembers of that decision.
 while side lt 2
   let forced = common + 0.1*(1 - 2*side)
   let low = common - 0.04
@@ -53,9 +54,9 @@ while side lt 2
     alter @vdet[pwl] = [ 0 $&forced 31n $&forced 31.5n $&trial 1 $&trial ]
     tran 50p 90n
     let level = -1
-    meas tran level find v(dec) at=70n
+    meas tran level find v(dec) at=65n
     let check = -1
-    meas tran check find v(dec) at=30n
+    meas tran check find v(dec) at=25n
     if (level lt -0.5) | (check lt -0.5)
       echo "ERROR: decision read failed in run $&k of side $&side"
       quit 1

@@ -3,10 +3,8 @@
 
 .param a30 = 0.02        $ source EMF amplitude for -30 dBm available into 50 ohm
 .param a_test = 0.02     $ source EMF amplitude for -30 dBm, the self-test power
-.param rule_lo = 8m      $ VTH below the idle level when the 5.25 GHz band is not driven
-.param rule_hi = 9.5m    $ VTH below the idle level when the 5.25 GHz band is enabled and driven
-.csparam rule_lo = {rule_lo}
-.csparam rule_hi = {rule_hi}
+.param rule = 9.5m      $ VTH below the idle level: the larger limit shift row, 7.5 mV, and a 2 mV guard
+.csparam rule = {rule}
 .csparam a_test = {a_test}
 .csparam supply = {vdd}
 
@@ -90,7 +88,6 @@ let n = 0
 let t = 0
 let entry = 0
 let expected = 0
-let forced = 0
 let threshold = 0
 let level = 0
 let det_now = 0
@@ -115,11 +112,74 @@ let code = 0
 let shift = 0
 let margin = 0
 
+* IDLE LEVEL THROUGH THE LATCH
+* RF off and both bands on, VTH is bisected from 0.40 to 0.90 V over 13 short runs.
+* The latch compares at 25, 65 and 105 ns, and DEC read 15 ns into the third
+* compare says whether det sits below VTH. The flip point includes the latch
+* offset, which the threshold then carries with it. Gear is used, because the last
+* bisection steps leave the latch near balance, and trapezoidal steps stalled there
+* at ff_cold ("timestep too small" at node x, 105.6 ns into the thirteenth run).
+* Gear at the default reltol stalled the same way in one mismatch sample at ss_cold,
+* so the search runs at reltol 1e-4, and the runs after it return to 1e-3. At
+* reltol 1e-4 another sample at ss_cold stalled at node lg_lo, 105.8 ns into the
+* seventh run; a gmin of 1e-11 S (the default 1e-12 S) carried it through, with
+* V_flip 0.06 mV from a run with 20 ps steps at most, so the search keeps that gmin.
+option method=gear reltol=1e-4 gmin=1e-11
+save v(dec) v(xdut.det)
+alter @venv_lo[pwl] = [ 0 0 1 0 ]
+alter @venv_hi[pwl] = [ 0 0 1 0 ]
+let low = 0.40
+let high = 0.90
+let k = 0
+while k lt 13
+  let middle = (low + high)/2
+  alter @vvth[pwl] = [ 0 $&middle 1 $&middle ]
+  tran 100p 130n
+  let level = -1
+  meas tran level find v(dec) at=120n
+  let det_now = -1
+  meas tran det_now avg v(xdut.det) from=94n to=104n
+  if (level lt -0.5) | (det_now lt 0)
+    echo "ERROR: idle search run $&k failed"
+    quit 1
+  end
+  if level gt vdd_level/2
+    let high = middle
+  else
+    let low = middle
+  end
+  let det_idle = det_now
+  let k = k + 1
+end
+option reltol=1e-3 gmin=1e-12
+let flip = (low + high)/2
+
+* A search that ends at either end of its range found no flip, and the tester
+* rejects the part there. Every planned step result then counts as wrong.
+if (flip lt 0.41) | (flip gt 0.89)
+  echo "calibration failed: DEC never flipped between 0.40 and 0.90 V, so the part is rejected"
+  let n_total = length(seq_run)
+  let rejected = 3*n_total
+  let wrong_compares = 9*n_total
+  echo "compare_errors = $&wrong_compares"
+  echo "selftest_errors = $&rejected"
+  quit 0
+end
+let offset_mv = 1000*(flip - det_idle)
+echo "idle_vth_v = $&flip"
+echo "det_idle_v = $&det_idle"
+echo "calibration_offset_mv = $&offset_mv"
+let threshold = flip - rule
+alter @vvth[pwl] = [ 0 $&threshold 1 $&threshold ]
+
 * TONE GAINS
 * Trapezoidal steps of 5 ps keep the 5.25 GHz load within 0.05 dB of converged.
 * The window holds exactly 214 and 525 periods of the two tones. Both enables
-* are high.
+* are high, and VTH sits at the threshold.
 if tone_gains gt 0
+  option method=trapezoidal
+  alter @venv_lo[pwl] = [ 0 $&a_test 1 $&a_test ]
+  alter @venv_hi[pwl] = [ 0 $&a_test 1 $&a_test ]
   save v(rfout)
   tran 5p 125n
   if length(time) lt 1000
@@ -148,56 +208,6 @@ if tone_gains gt 0
   echo "tone_gain_min_db = $&gain_min"
 end
 
-* IDLE LEVEL THROUGH THE LATCH
-* RF off and both bands on, VTH is bisected from 0.40 to 0.90 V over 13 short runs.
-* The latch compares at 25, 65 and 105 ns. DEC after the
-* third compare says whether det sits below VTH. The flip point includes the latch
-* offset, which the threshold then carries with it. Gear is used, because the last
-* bisection steps leave the latch near balance, and trapezoidal steps stalled there
-* at ff_cold ("timestep too small" at node x, 105.6 ns into the thirteenth run).
-* Gear at the default reltol stalled the same way in one mismatch sample at ss_cold,
-* so the search runs at reltol 1e-4, and the runs after it return to 1e-3. At
-* reltol 1e-4 another sample at ss_cold stalled at node lg_lo, 105.8 ns into the
-* seventh run; a gmin of 1e-11 S (the default 1e-12 S) carried it through, with
-* V_flip 0.06 mV from a run with 20 ps steps at most, so the search keeps that gmin.
-option method=gear reltol=1e-4 gmin=1e-11
-save v(dec) v(xdut.det)
-alter @venv_lo[pwl] = [ 0 0 1 0 ]
-alter @venv_hi[pwl] = [ 0 0 1 0 ]
-let low = 0.40
-let high = 0.90
-let k = 0
-while k lt 13
-  let middle = (low + high)/2
-  alter @vvth[pwl] = [ 0 $&middle 1 $&middle ]
-  tran 100p 130n
-  let level = -1
-  meas tran level find v(dec) at=125n
-  let det_now = -1
-  meas tran det_now avg v(xdut.det) from=94n to=104n
-  if (level lt -0.5) | (det_now lt 0)
-    echo "ERROR: idle search run $&k failed"
-    quit 1
-  end
-  if level gt vdd_level/2
-    let high = middle
-  else
-    let low = middle
-  end
-  let det_idle = det_now
-  let k = k + 1
-end
-option reltol=1e-3 gmin=1e-12
-let flip = (low + high)/2
-if (flip lt 0.41) | (flip gt 0.89)
-  echo "ERROR: DEC never flipped in the idle search"
-  quit 1
-end
-let offset_mv = 1000*(flip - det_idle)
-echo "idle_vth_v = $&flip"
-echo "det_idle_v = $&det_idle"
-echo "calibration_offset_mv = $&offset_mv"
-
 * SELF-TEST RUNS
 * The deck lists its sequences in seq_run, seq_lo and seq_hi, run by run. A run
 * without RF takes Gear steps of 100 ps, since trapezoidal steps stalled at node
@@ -205,13 +215,8 @@ echo "calibration_offset_mv = $&offset_mv"
 * resolve the decisions. The tester changes the tones 60 ns before a sequence's
 * first step and keeps the majority of each step's three judged compares as the
 * step's result. A step expects a decision of 1 when one of its enabled bands is
-* driven.
-* VTH sits 100 mV on the far side of the flip point from each step's start through
-* its dummy compare, so DEC is forced to the wrong value before the judged compares
-* and a latch that fails to regenerate reads as wrong. The tester follows the known
-* step order and uses the 9.5 mV rule only while EN_HI is high and the 5.25 GHz tone
-* is driven, because a whole sequence at 9.5 mV would ask 1.5 mV more of a good
-* 2.14 GHz band than its rule does.
+* driven. VTH is set once, to the flip point less the rule, and held through
+* every run, as a DC tester holds it.
 save v(dec) v(xdut.det) v(clk) v(en_lo) v(en_hi)
 let n_total = length(seq_run)
 let n_runs = seq_run[n_total - 1] + 1
@@ -286,42 +291,8 @@ while run lt n_runs
   let env_lo_pwl[4*n_sequences + 3] = sequence_tone_lo[n_sequences - 1]*a_test
   let env_hi_pwl[4*n_sequences + 3] = sequence_tone_hi[n_sequences - 1]*a_test
 
-  * THRESHOLD
-  * VTH changes 22 ns after a compare, while the latch is in reset: to the step's
-  * threshold after its dummy compare, and to the next step's forced level after
-  * its third judged compare.
-  let vth_pwl = vector(24*n_sequences + 4)*0
-  let n = 0
-  let q = 0
-  while q lt n_sequences
-    let s = 0
-    while s lt 3
-      let entry = t_entry + t_sequence*q + t_step*s
-      let expected = (step_en_lo[s]*sequence_tone_lo[q] + step_en_hi[s]*sequence_tone_hi[q]) gt 0
-      let forced = flip + 0.1*(1 - 2*expected)
-      let threshold = flip - rule_lo - (rule_hi - rule_lo)*step_en_hi[s]*sequence_tone_hi[q]
-      let vth_pwl[4*n + 1] = forced
-      let t = entry + t_dummy + 22n
-      let vth_pwl[4*n + 2] = t
-      let vth_pwl[4*n + 3] = forced
-      let vth_pwl[4*n + 4] = t + 0.5n
-      let vth_pwl[4*n + 5] = threshold
-      let t = entry + t_judged + 2*t_latch + 22n
-      let vth_pwl[4*n + 6] = t
-      let vth_pwl[4*n + 7] = threshold
-      let vth_pwl[4*n + 8] = t + 0.5n
-      let n = n + 2
-      let s = s + 1
-    end
-    let q = q + 1
-  end
-  let vth_pwl[4*n + 1] = threshold
-  let vth_pwl[4*n + 2] = 1
-  let vth_pwl[4*n + 3] = threshold
-
   alter @ven_lo[pwl] = en_lo_pwl
   alter @ven_hi[pwl] = en_hi_pwl
-  alter @vvth[pwl] = vth_pwl
   alter @venv_lo[pwl] = env_lo_pwl
   alter @venv_hi[pwl] = env_hi_pwl
 
@@ -381,7 +352,9 @@ while run lt n_runs
   end
 
   * DECISIONS
-  * DEC is read 20 ns after each judged compare and det 1 ns before it.
+  * DEC returns to zero while the latch clock is low, so it is read 15 ns after
+  * each judged compare, and it must be low 1 ns before the compare. det is read
+  * 1 ns before the compare.
   let q = 0
   while q lt n_sequences
     let tone_lo = sequence_tone_lo[q]
@@ -391,27 +364,31 @@ while run lt n_runs
     while s lt 3
       let entry = t_entry + t_sequence*q + t_step*s
       let expected = (step_en_lo[s]*tone_lo + step_en_hi[s]*tone_hi) gt 0
-      let threshold = flip - rule_lo - (rule_hi - rule_lo)*step_en_hi[s]*tone_hi
       let votes = 0
       let j = 0
       while j lt 3
         let t = entry + t_judged + t_latch*j
-        let t_read = t + 20n
+        let t_read = t + 15n
         let t_det = t - 1n
         let level = -1
         meas tran level find v(dec) at=$&t_read
+        let cleared = -1
+        meas tran cleared find v(dec) at=$&t_det
         let det_now = -1
         meas tran det_now find v(xdut.det) at=$&t_det
-        if (level lt -0.5) | (det_now lt 0)
+        if (level lt -0.5) | (cleared lt -0.5) | (det_now lt 0)
           echo "ERROR: decision read failed at $&t_read s"
           let failed = failed + 1
         else
           let bit = level gt vdd_level/2
+          if cleared gt vdd_level/2
+            let bit = 1 - expected
+          end
           let votes = votes + bit
           let decisions = decisions + 1
           if bit ne expected
             let compare_errors = compare_errors + 1
-            echo "wrong compare: run $&run sequence $&q step $&s compare $&j dec $&level V det $&det_now V"
+            echo "wrong compare: run $&run sequence $&q step $&s compare $&j dec $&level V, $&cleared V before, det $&det_now V"
           end
           let shift = det_idle - det_now
           let margin = (det_now + (flip - det_idle) - threshold)*(1 - 2*expected)

@@ -105,7 +105,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 16
      - With mismatch the latch offset reached 3.7 mV sigma at tt and 4.8 mV at ss_cold, the bench took the idle level from the operating point, and a compare that failed to regenerate read as right.
      - serious
-     - The function bench finds the idle level through the latch by bisecting VTH, which cancels the offset, and puts a forced compare of the other sign before every judged one, so a held DEC reads as wrong.
+     - The function bench finds the idle level through the latch by bisecting VTH, which cancels the offset. The latch's output returns to zero in every reset (finding 25), so a compare that does not regenerate reads 0 and cannot repeat the decision before it.
      - ``latch_offset`` with 8 mismatch samples (the project's rows ``latch_offset`` and ``latch_memory``), and ``function`` at every corner. ``make selftest-mismatch`` (both self-test benches, nominal and 8 samples at tt and ss_cold, on the schematic, 2026-12-24, commit 89f11e1) made no wrong decision in any run. The latch offsets through the calibration reached -11.3 to 18.5 mV, and the smallest margin was 7.89 mV (the self-test with mismatch record).
    * - 17
      - The upper load peak sat at 4.87 to 5.10 GHz and the LO input match near 2.25 GHz, and extraction would pull both lower.
@@ -137,3 +137,13 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - Finding 13.
      - ``make crossings`` (the two self-test benches, the blocks' short benches and the enable bench at the six crossings, written to a crossing runs record under doc/). The run at commit 89f11e1 (2026-12-24; its uncommitted changes were documents only) took both self-test benches to the six crossings as well, and it met every row there: no wrong self-test decision at any crossing, with the smallest margin 7.38 mV (ff, 85 C, 1.08 V, bcs passives, each tone alone). The closest margins otherwise are standby at 8.0 uA against 10 uA (ff, 85 C, 1.08 V, bcs passives), test_det_level at 0.457 V against 0.45 V (ff, 85 C, 1.08 V, wcs passives) and s11_lo at -8.4 dB against -7 dB (ss, -20 C, bcs passives).
+   * - 25
+     - The benched self-test moved VTH within each step (to 100 mV on the other side of the flip point for the dummy compare, then to a threshold with one rule for the LO step and another for the HI step), which no DC tester and no sequencer without a VTH output can drive. At ff, 85 C and 1.08 V the forced level, about 0.393 V, lay under the latch's range. With VTH held, the dummy compare expects the same bit as the judged ones, so a latch that stopped regenerating after its first decision kept DEC right through the NAND SR latch. The LO to HI step and the HI band waking from standby had no measured enable time.
+     - serious
+     - VTH is found once through the latch and held at the flip point less 9.5 mV for every step (the larger limit-shift row, 7.5 mV, plus a 2 mV guard). The SR latch is gone: DEC is the AND of a finished decision and returns to zero in every reset, so a compare without a decision reads 0. The enable bench steps EN_LO down as EN_HI rises, and wakes the HI band from standby. A search that finds no flip rejects the part.
+     - ``function`` and ``function_single`` at every corner with VTH held (``selftest`` and ``selftest_single``), ``latch_block`` (``latch_decisions``, which also needs DEC low before every compare), ``latch_offset`` (``latch_offset`` and ``latch_memory``), ``large_signal`` (``limit_shift_lo`` and ``limit_shift_hi``), ``enable`` at every corner (the project's rows ``lo_to_hi`` and ``wake_hi``), and the planted fault ``latch_no_regeneration`` (the tail device's drain on a misspelt net, so no compare decides), which must fail ``selftest``. The sequencer does not yet act in these runs: the tester's sources drive the enables and the latch clock on its schedule.
+   * - 26
+     - The compression bench's four runs shared the measures ic and is without resetting them, and its stop check (1000 points) passed 5 ns into a 70 ns run, so a stalled run would have kept the previous run's integral.
+     - minor
+     - Both measures are preset to a value that no tone gives before each run and checked after it, and the run must reach its final time.
+     - ``compress`` at every corner (``compress_lo`` and ``compress_hi``).

@@ -41,13 +41,13 @@ The drawn core (doc/core_layout.png, written by `make plot` with layout/plot_cor
 | EN_LO, EN_HI | CMOS input | band enables, both high for concurrent operation, weak pull-down; both low (or open) is standby |
 | VTH | analog input | detector threshold, 0.45 to 0.85 V |
 | CLK | CMOS input | latch clock, compares on the rising edge, 25 MHz or less |
-| DEC | CMOS output | high when RF power pulls the detector below VTH |
+| DEC | CMOS output | high while CLK is high after a compare that found the detector below VTH, low while CLK is low |
 
 ## Operating figures
 
 All from the sign-off run named under Results, on the extracted core, unless another run is named.
 
-- **Enable time.** EN_LO rising (EN_HI high) brings the 2.14 GHz gain within 0.5 dB of settled in 30.4 ns at tt and 37.8 ns at most (ss_hot), and EN_HI rising (EN_LO high) the 5.25 GHz gain in 27.6 ns at tt and 35.2 ns at most. From standby, EN_LO rising takes 54.7 ns at tt and 67.8 ns at most (bench enable, rows enable_lo, enable_hi, wake_lo). While a band is off its DC block stays charged and only its gate is held low, and a precharge gate shorts the gate feed for about 30 ns after the enable rises.
+- **Enable time.** EN_LO rising (EN_HI high) brings the 2.14 GHz gain within 0.5 dB of settled in 30.4 ns at tt and 37.8 ns at most (ss_hot), and EN_HI rising (EN_LO high) the 5.25 GHz gain in 27.6 ns at tt and 35.2 ns at most. From standby, EN_LO rising takes 54.7 ns at tt and 67.8 ns at most. In the self-test's step from LO to HI, where EN_HI rises as EN_LO falls, the 5.25 GHz gain settles in 27.6 ns at tt and 35.2 ns at most, and from standby EN_HI rising takes 50.4 ns at tt and 67.5 ns at most (bench enable, rows enable_lo, enable_hi, wake_lo, lo_to_hi and wake_hi). The enable bench reads each figure on windows of four periods at 2.14 GHz and ten at 5.25 GHz, so it resolves 1.9 ns. While a band is off its DC block stays charged and only its gate is held low, and a precharge gate shorts the gate feed for about 30 ns after the enable rises.
 - **Standby.** With both enables low or open the macro draws 0.23 uA at tt and 0.59 uA at ss_hot (open_enables, rows standby and supply_both_open).
 - **Largest input power.** The load node sits at VDD and is the follower's gate and M3's drain, so its peak against VSS is held to the 1.6 V that the kit's model card sets for every terminal pair of the sg13_lv devices (the SG13G2 Process Specification, sections 2.1 and 2.2, rates VGS at 1.65 V at 125 C). That bound is reached at -20.8 dBm into RFIN_LO alone, -21.1 dBm into RFIN_HI alone and -26.9 dBm into each input with both driven, all at ff_cold, and at -17.3, -17.9 and -23.6 dBm at tt (large_signal, extrapolated from the linear node gain). With both test tones at -30 dBm the node peaks at 1.50 V at ff_cold (row test_node_peak).
 - **Output match and disabled inputs.** RFOUT is a source follower behind a MIM, not matched to 50 ohm: its return loss is 3.6 dB at 2.14 GHz and 4.4 dB at 5.25 GHz at tt, and 3.1 and 3.6 dB at ff_cold. A disabled band's input still reflects some power: with EN_HI low, S11 of RFIN_HI at 5.25 GHz is -22.0 dB at tt (-12.8 dB at ss_hot), and with EN_LO low, S11 of RFIN_LO at 2.14 GHz is -13.1 dB at tt (-12.1 dB at ss_hot). These come from the ports bench on the extracted core, which no row judges (`signoff sim signoff/wadband.toml ports --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-24, commit c14bdbe).
@@ -57,15 +57,14 @@ All from the sign-off run named under Results, on the extracted core, unless ano
 The test power is -30 dBm into each driven input. The detector sees 0.61 of the load node through a capacitive divider, and its gate takes 0.6 of its drain, which keeps it in its square law and inside the latch's 0.45 to 0.85 V range at that power at every corner (row test_det_level), and also at the crossing corners (the crossing runs record).
 
 1. The tester finds the idle detector level through the latch: RF off, both bands on, VTH bisected from 0.40 to 0.90 V over 13 short runs until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
-2. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest wake-up of the enable bench (67.8 ns, wake_lo at ss_hot on the extracted core), then makes one dummy compare with VTH 100 mV on the other side of V_flip, so a latch that fails to regenerate reads wrong, and three judged compares. The step's result is the majority of the three.
-3. A band at 8 dB or less shifts det by no more than its row's limit below, 2 mV short of S, so it reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot) and reads 1. A band between the two may read either way, which is the price of the guard.
+2. It sets VTH to V_flip - 9.5 mV and holds it there for the whole sequence.
+3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest enable transition of the enable bench (67.8 ns, wake_lo at ss_hot and ss_cold), then makes one dummy compare and three judged compares. The step's result is the majority of the three.
 
-| Case | S in VTH = V_flip - S | Largest shift of a band at the 8 dB S21 limit, row limit | Guard |
-|---|---|---|---|
-| 5.25 GHz band enabled and driven | 9.5 mV | 7.5 mV (limit_shift_hi) | 2 mV |
-| every other compare | 8.0 mV | 6.0 mV (limit_shift_lo) | 2 mV |
+DEC returns to zero in every reset of the latch, so it is read while CLK is high. A compare that does not regenerate leaves DEC low, which reads as a fail in a step that expects a pass, and it can never repeat the decision before it.
 
-On the extracted core, limit_shift_hi reads 7.08 mV at ss_cold (7.96 mV on the schematic), so both guards are met. The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). The planted fault `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) must fail the self-test row. In the fault check of the sign-off run under Results it took the 2.14 GHz tone gain to 5.2 to 6.4 dB, and the self-test flagged the low band at every corner. The sequencer that will run these steps on chip is not built yet.
+The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 5.25 GHz band at the 8 dB S21 limit, limit_shift_hi, and 6.0 mV for a 2.14 GHz band, limit_shift_lo) plus a 2 mV guard. A band at 8 dB or less therefore reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot), so it reads 1 with at least 5.06 mV to spare. A band between the two may read either way, which is the price of the guard.
+
+The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. The sequencer that will run these steps on chip is not built yet, so the function benches drive the enables and the latch clock from the tester's sources on the same schedule.
 
 ## Model and measurement
 

@@ -7,6 +7,8 @@ Short notes on what failed during design, why, and what we changed. Figures come
 - **Hysteresis from the SR latch.** The StrongARM outputs first drove the NAND inputs directly. The NAND input charge depends on the held state, which gave about 5 mV of hysteresis, so +5 and +2 mV compares after a low decision came out wrong. We put two equal inverters on each StrongARM output ahead of the NAND latch.
 - **Kickback onto det.** The input pair's channel charge forms as the tail falls, and it kicked a 2 pF det node by 12.5 mV (25 fC) at 0.85 V. We added a MOS capacitor on each input at 7/8 of the pair's size, driven in antiphase, which leaves +0.6 to -0.8 mV after the compare from 0.45 to 0.85 V.
 - **Compensation released early.** Driving the compensation capacitors from the main clock released their charge about 50 ps before the pair's, a 10.7 mV spike at 0.85 V. They now have their own slower driver (PMOS 3u), and the peak is 2.9 mV.
+- **A latch that stops regenerating read as right.** The NAND SR latch held DEC through every reset. Once VTH is held at one DC level through a step, the dummy compare expects the same bit as the judged ones, so a latch that decided once and then stopped regenerating kept DEC at the right value and the self-test counted no error. The bench had hidden this by moving VTH to 100 mV on the other side of the flip point for the dummy compare, which no DC tester can do, and at ff, 85 C and 1.08 V that level (about 0.393 V) lay under the latch's range. We removed the SR latch. DEC is now the AND of a finished decision (outa high, outb low) and returns to zero in every reset, so a compare without a decision reads low. With the tail device's drain on a misspelt net (the planted fault `latch_no_regeneration`), no compare decides, latch_block at tt counts 9 errors, and the function bench's threshold search finds no flip, so the part is rejected (6 wrong step results at tt, scratch runs on a patched copy, 2026-12-24).
+- **A one-sided slip in the latch is an offset, not a fail.** The first planted latch fault wired one PMOS of the cross-coupled load as a diode. latch_block at tt counted 8 errors, but the decision still regenerated with about 27 mV of offset, which the threshold search took up (flip point 0.666 V against 0.638 V), and the function bench at tt then made no wrong decision. The calibration through the latch cancels any offset of this kind, so the planted case now stops every decision.
 - **MOS instance names.** The kit's MOS devices are subcircuits, so instances named `m...` fail with "could not find a valid modelname". Every device is an `x` instance.
 
 ## Benches
@@ -60,6 +62,8 @@ Short notes on what failed during design, why, and what we changed. Figures come
 - **The limit shift was read before det had settled.** After the change above, the large_signal run at ss_cold stopped on its own settling check (0.22 mV between the last two 20 ns windows, 80 ns after the tone starts). The detector's tail at ss_cold is slower (about 23 ns), and a shift read early is smaller, which flatters the guard. The limit runs now last 200 ns and read det 120 ns after the tone starts.
 - **Shorter detector runs failed at ss_cold.** To save CI time, the det bench's segments were cut from 150 and 160 ns to 100 ns after a check at tt alone, where the step moved by 0.3 mV. At ss_cold, with the detector's slower tail, all 8 samples then failed the bench's own settling check (2.1 and 3.4 mV between the last two windows at -20 dBm). The segments are back at 150 and 160 ns.
 - **Trapezoidal steps of 20 ps read the 5.25 GHz detector low.** The det bench at tt (mismatch sample 1, extracted core) gives a 5.25 GHz step of 121.0 mV at 20 ps and 127.7 mV at 10 ps, and 2.14 GHz steps that agree to 0.01 mV. The detector rows keep 20 ps, since their margin is over five times the error. The self-test's limit shifts come from 10 ps runs, and the judged compares of the function bench at 20 ps see shifts about 5 percent smaller than converged, which is on the side of failing a good part. For a part at the S21 limit the same error is about 0.3 mV, well inside the 2 mV guard.
+
+- **One threshold for every step.** The bench first set VTH 8.0 mV under the flip point for compares with the 2.14 GHz band and 9.5 mV for those with the 5.25 GHz band, changing it within each step. VTH is now one DC level, 9.5 mV under the flip point, for all three steps. A 2.14 GHz band at the S21 limit shifts det by at most 6.0 mV (limit_shift_lo), so its guard grows to 3.5 mV, and the good band's smallest shift still clears the threshold by 5.06 mV (function_single at ss_hot, the 2.14 GHz tone alone, `signoff sim signoff/wadband.toml function_single --corner ss_hot,ss_cold,ff_cold -j 1` on the extracted core, 2026-12-24).
 
 ## Drawn core
 
