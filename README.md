@@ -81,71 +81,73 @@ The measurement is a small package, python/wadband/ (measure.py and spice.py), i
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. Figures on the extracted core come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 396c16c with an empty HOME (2026-12-24, verdict SIGNOFF OPEN). Every figure that it shares with the earlier local run of commit c14bdbe's tree is equal to the last digit. The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24, verdict SIGNOFF OPEN), with the core's estimated wire loads; the model and fadd_lo rows came later and were not run there. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner.
+Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 9c7d6c7 with an empty HOME (2026-12-25, verdict SIGNOFF OPEN), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every built row is met at every corner. The logic, reset, routed and slack rows wait for the sequencer. The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner, and its smallest margin was 6.55 mV (ss_hot, each tone alone). The five planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB), and `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12, with S21 at 5.25 GHz down to -1.6 to -2.9 dB).
+On the extracted core every built row is met at every corner. The logic, reset, routed and slack rows wait for the sequencer. The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner with VTH held, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The six planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), and `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of CI on a clean clone of commit 396c16c (2026-12-24), on the extracted core. The schematic columns come from the sign-off run of CI on a clean clone of commit e188017 (2026-12-24).
+Figures from the sign-off run of CI on a clean clone of commit 9c7d6c7 (2026-12-25).
 
-| Row | Limit | Schematic tt | Schematic worst | Where | Extracted tt | Extracted worst | Where | Met |
-|---|---|---|---|---|---|---|---|---|
-| S21 at 2.14 GHz, both bands enabled (s21_lo) | 8 dB min | 16.18 dB | 14.04 dB | ss_cold | 15.62 dB | 13.23 dB | ss_cold | yes |
-| S21 at 5.25 GHz, both bands enabled (s21_hi) | 8 dB min | 16.05 dB | 15.16 dB | ss_cold | 16.32 dB | 15.36 dB | ss_cold | yes |
-| NF at 2.14 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_lo) | 5 dB max | 2.055 dB | 2.476 dB | ss_hot | 2.046 dB | 2.506 dB | ss_hot | yes |
-| NF at 5.25 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_hi) | 5.5 dB max | 4.138 dB | 4.805 dB | ss_hot | 3.7 dB | 4.344 dB | ss_hot | yes |
-| S11 of RFIN_LO at 2.14 GHz (s11_lo) | -7 dB max | -9.35 dB | -9.262 dB | ff_cold | -13.45 dB | -12.32 dB | ss_cold | yes |
-| S11 of RFIN_HI at 5.25 GHz (s11_hi) | -7 dB max | -11.39 dB | -9.832 dB | ss_hot | -12.81 dB | -11.61 dB | ss_cold | yes |
-| NF at 2.14 GHz, concurrent minus selectable, from .noise (penalty) | 1 dB max | 0.2479 dB | 0.2857 dB | ss_hot | 0.2175 dB | 0.2509 dB | ss_hot | yes |
-| detector change from -30 to -20 dBm at 2.14 GHz, with mismatch (det_lo) | 20 mV min | 122.3 to 135.9 mV | 92.16 mV | ss_cold sample 8 | 114.1 to 120.2 mV | 84.08 mV | ss_cold sample 1 | yes |
-| detector change from -30 to -20 dBm at 5.25 GHz, with mismatch (det_hi) | 20 mV min | 131.7 to 138 mV | 120.3 mV | ss_hot sample 6 | 127.7 to 134.5 mV | 117.4 mV | ss_hot sample 2 | yes |
-| total supply power, both bands enabled, latch clocked (power) | 30 mW max | 20.54 mW | 20.54 mW | tt | 20.54 mW | 20.54 mW | tt | yes |
-| whole macro in transient, both tones at once, smaller tone gain (function_tt) | 8 dB min | 16.02 dB | 16.02 dB | tt | 15.57 dB | 15.57 dB | tt | yes |
-| whole macro in transient, both tones at once, smaller tone gain (function) | 8 dB min | 16.02 dB | 13.95 dB | ss_cold | 15.57 dB | 13.15 dB | ss_cold | yes |
-| wrong latch decisions over the low, high and both steps, with and without RF (selftest) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
-| least mu factor from 0.1 to 20 GHz, each input to RFOUT (stability) | 1  min | 1.024 | 1.018 | ff_cold | 1.024 | 1.018 | ff_cold | yes |
-| from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.01454 us | ss_cold | 0 us | 0.05666 us | ss_cold | yes |
-| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | not measured | not measured |  | 0.1838 dB | 0.1838 dB | tt | yes |
-| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | not measured | not measured |  | 0.07819 dB | 0.09243 dB | ff_cold | yes |
-| self-checking sequencer testbench around the model (logic) | 0 checks max | not measured | not measured |  | not measured | not measured |  | no |
-| outputs unknown after reset, in Icarus (reset) | 0 outputs max | not measured | not measured |  | not measured | not measured |  | no |
-| routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | not measured | not measured |  | not measured | not measured |  | no |
-| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | not measured | not measured |  | not measured | not measured |  | no |
-| IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -5.227 dBm | -7.81 dBm | ss_hot | -3.942 dBm | -6.754 dBm | ss_hot | yes |
-| NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.055 dB | 2.476 dB | ss_hot | 2.046 dB | 2.506 dB | ss_hot | yes |
-| wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
-| EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 28.5 ns | 35.98 ns | ss_hot | 30.37 ns | 37.85 ns | ss_hot | yes |
-| EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 25.65 ns | 33.26 ns | ss_hot | 27.55 ns | 35.17 ns | ss_hot | yes |
-| EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 50.93 ns | 62.15 ns | ss_hot | 54.67 ns | 67.75 ns | ss_hot | yes |
-| gain at -32 dBm minus gain at -22 dBm into RFIN_LO at 2.14 GHz, both bands enabled (compress_lo) | 1 dB max | 0.1645 dB | 0.3054 dB | ss_hot | 0.126 dB | 0.2408 dB | ss_hot | yes |
-| gain at -32 dBm minus gain at -22 dBm into RFIN_HI at 5.25 GHz, both bands enabled (compress_hi) | 1 dB max | 0.1337 dB | 0.2293 dB | ss_hot | 0.1392 dB | 0.237 dB | ss_hot | yes |
-| load node peak against VSS with both tones at -30 dBm, bounded by the sg13_lv SOA of the follower gate and M3 drain (test_node_peak) | 1.6 V max | not run at tt | 1.498 V | ff_cold | not run at tt | 1.496 V | ff_cold | yes |
-| peak drain-source voltage of the shared cascode with both tones at -30 dBm (test_m3_vds) | 1.6 V max | not run at tt | 0.849 V | ff_cold | not run at tt | 0.847 V | ff_cold | yes |
-| detector level with both tones at -30 dBm and both bands on, inside the latch's input range (test_det_level) | 0.45 to 0.85 V | 0.5943 V | 0.5732 V | ff_cold | 0.5962 V | 0.5741 V | ff_cold | yes |
-| detector shift of a 2.14 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, low band alone (limit_shift_lo) | 6 mV max | 3.796 mV | 5.835 mV | ss_cold | 3.606 mV | 5.481 mV | ss_cold | yes |
-| detector shift of a 5.25 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, high band alone (limit_shift_hi) | 7.5 mV max | 5.544 mV | 7.961 mV | ss_cold | 4.843 mV | 7.075 mV | ss_cold | yes |
-| gain from RFIN_LO minus gain from RFIN_HI, both at 2.14 GHz, both bands enabled (hi_rejection) | 15 dB min | 25.88 dB | 25.37 dB | ss_hot | 25.99 dB | 25.29 dB | ss_cold | yes |
-| M2 current in the selectable noise run over its concurrent current (selectable_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | 1.116e-06 | 1.593e-06 | ss_hot | yes |
-| M1 current in the selectable noise run over its concurrent current (selectable_m1_on) | 0.9 to 1.1 | 1.026 | 1.033 | ss_hot | 1.026 | 1.033 | ss_hot | yes |
-| loaded Q of the load's 2.14 GHz peak, LNA loaded by the buffer and the detector (loaded_q_lo) | 5  max | 4.464 | 4.464 | tt | 4.272 | 4.292 | ss_hot | yes |
-| loaded Q of the load's 5.25 GHz peak, LNA loaded by the buffer and the detector (loaded_q_hi) | 5  max | 3.158 | 3.498 | ss_cold | 2.999 | 3.395 | ss_cold | yes |
-| follower gain into 50 ohm at 2.14 GHz (buffer_loss_lo) | -4 dB min | -3.45 dB | -3.45 dB | tt | -3.45 dB | -3.45 dB | tt | yes |
-| follower gain into 50 ohm at 5.25 GHz (buffer_loss_hi) | -4 dB min | -3.395 dB | -3.395 dB | tt | -3.395 dB | -3.395 dB | tt | yes |
-| wrong latch decisions at 20, 5 and 2 mV either way across VTH, with VTH at 0.45, 0.6 and 0.85 V, no mismatch (latch_decisions) | 0 decisions max | 0 decisions | 0 decisions | tt | 0 decisions | 0 decisions | tt | yes |
-| Q of the load coil model at 2.14 GHz (coil_q_lo) | 9.5 to 10.5 | 10 | 10 | tt | 10 | 10 | tt | yes |
-| Q of the load coil model at 5.25 GHz (coil_q_hi) | 9.5 to 10.5 | 10 | 10 | tt | 10 | 10 | tt | yes |
-| M2 current with EN_HI left open and EN_LO high, over its current with both driven high (open_hi_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | 1.116e-06 | 1.593e-06 | ss_hot | yes |
-| M1 current with EN_LO left open and EN_HI high, over its current with both driven high (open_lo_m1_off) | -0.01 to 0.01 | 1.665e-06 | 2.391e-06 | ss_hot | 1.665e-06 | 2.391e-06 | ss_hot | yes |
-| least mu factor from 1 to 20 GHz, each input to RFOUT, VDD through 1 nH with 0.1 and 0.2 ohm (stability_above_1g) | 1  min | 1.453 | 1.325 | ff_cold | 1.463 | 1.338 | ff_cold | yes |
-| RFOUT swing 20 to 30 ns after a 0.2 pC kick over the first swing, VDD through 1 nH and 0.1 ohm, both bands on (ring_down) | 0.1  max | 9.289e-08 | 1.877e-07 | ss_hot | 9.075e-08 | 2.157e-07 | ss_hot | yes |
-| supply current with both enables driven low (standby) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | 0.234 uA | 0.5913 uA | ss_hot | yes |
-| supply current with both enable pins left open (supply_both_open) | 10 uA max | 0.2341 uA | 0.5914 uA | ss_hot | 0.234 uA | 0.5913 uA | ss_hot | yes |
-| S21 at 2.14 GHz, both bands enabled, every mismatch sample (s21_lo_mismatch) | 8 dB min | 15.89 to 16.54 dB | 13.62 dB | ss_cold sample 6 | 15.45 to 15.76 dB | 13.03 dB | ss_cold sample 1 | yes |
-| S21 at 5.25 GHz, both bands enabled, every mismatch sample (s21_hi_mismatch) | 8 dB min | 15.84 to 16.26 dB | 14.83 dB | ss_cold sample 3 | 16.13 to 16.55 dB | 15.04 dB | ss_cold sample 2 | yes |
-| NF at 2.14 GHz, both bands enabled, from .noise, every mismatch sample (nf_lo_mismatch) | 5 dB max | 2.009 to 2.1 dB | 2.521 dB | ss_hot sample 8 | 2.03 to 2.067 dB | 2.534 dB | ss_hot sample 7 | yes |
-| latch switching point minus VTH at 0.6 V, with mismatch, so the forced compares at 100 mV from the calibrated flip point stay inside 0.45 to 0.85 V (latch_offset) | 25 mV max | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | not run at tt | 10.32 mV | tt, 3sigma of 8 samples | yes |
-| switching point after a forced low decision minus that after a forced high one, with mismatch, which the calibration cannot cancel (latch_memory) | 2 mV max | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | 0 to 0 mV | 0.01953 mV | ss_cold sample 5 | yes |
-| F_add at 2.14 GHz over the selectable F, both from .noise on the fitted blocks; 0.259 is 10^(1/10) - 1, the most that the 1 dB penalty limit of the specification allows (fadd_lo) | 0.259  max | not measured | not measured |  | 0.05711 | 0.06559 | ss_hot | yes |
+| Row | Limit | tt | Worst | Where | Met |
+|---|---|---|---|---|---|
+| S21 at 2.14 GHz, both bands enabled (s21_lo) | 8 dB min | 15.62 dB | 13.23 dB | ss_cold | yes |
+| S21 at 5.25 GHz, both bands enabled (s21_hi) | 8 dB min | 16.32 dB | 15.36 dB | ss_cold | yes |
+| NF at 2.14 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_lo) | 5 dB max | 2.046 dB | 2.506 dB | ss_hot | yes |
+| NF at 5.25 GHz, both bands enabled, both inputs in 50 ohm, from .noise (nf_hi) | 5.5 dB max | 3.7 dB | 4.344 dB | ss_hot | yes |
+| S11 of RFIN_LO at 2.14 GHz (s11_lo) | -7 dB max | -13.45 dB | -12.32 dB | ss_cold | yes |
+| S11 of RFIN_HI at 5.25 GHz (s11_hi) | -7 dB max | -12.81 dB | -11.61 dB | ss_cold | yes |
+| NF at 2.14 GHz, concurrent minus selectable, from .noise (penalty) | 1 dB max | 0.2175 dB | 0.2509 dB | ss_hot | yes |
+| detector change from -30 to -20 dBm at 2.14 GHz, with mismatch (det_lo) | 20 mV min | 114.1 to 120.2 mV | 84.08 mV | ss_cold sample 1 | yes |
+| detector change from -30 to -20 dBm at 5.25 GHz, with mismatch (det_hi) | 20 mV min | 127.7 to 134.5 mV | 117.4 mV | ss_hot sample 2 | yes |
+| total supply power, both bands enabled, latch clocked (power) | 30 mW max | 20.54 mW | 20.54 mW | tt | yes |
+| whole macro in transient, both tones at once, smaller tone gain (function_tt) | 8 dB min | 15.57 dB | 15.57 dB | tt | yes |
+| whole macro in transient, both tones at once, smaller tone gain (function) | 8 dB min | 15.57 dB | 13.15 dB | ss_cold | yes |
+| wrong latch decisions over the low, high and both steps, with and without RF (selftest) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
+| least mu factor from 0.1 to 20 GHz, each input to RFOUT (stability) | 1  min | 1.024 | 1.018 | ff_cold | yes |
+| from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.05664 us | ss_cold | yes |
+| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | 0.1838 dB | 0.1838 dB | tt | yes |
+| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | 0.07819 dB | 0.09243 dB | ff_cold | yes |
+| self-checking sequencer testbench around the model (logic) | 0 checks max | not measured | not measured |  | no |
+| outputs unknown after reset, in Icarus (reset) | 0 outputs max | not measured | not measured |  | no |
+| routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | not measured | not measured |  | no |
+| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | not measured | not measured |  | no |
+| IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -3.942 dBm | -6.754 dBm | ss_hot | yes |
+| NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.046 dB | 2.506 dB | ss_hot | yes |
+| wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
+| EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 30.37 ns | 37.85 ns | ss_hot | yes |
+| EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 27.55 ns | 35.17 ns | ss_hot | yes |
+| EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 54.67 ns | 67.75 ns | ss_hot | yes |
+| EN_HI rising as EN_LO falls, the self-test's step from LO to HI, to the 5.25 GHz gain within 0.5 dB of settled (lo_to_hi) | 50 ns max | 27.55 ns | 35.17 ns | ss_hot | yes |
+| EN_HI rising with EN_LO low, from standby to the 5.25 GHz gain within 0.5 dB of settled (wake_hi) | 100 ns max | 50.41 ns | 67.55 ns | ss_cold | yes |
+| gain at -32 dBm minus gain at -22 dBm into RFIN_LO at 2.14 GHz, both bands enabled (compress_lo) | 1 dB max | 0.126 dB | 0.2408 dB | ss_hot | yes |
+| gain at -32 dBm minus gain at -22 dBm into RFIN_HI at 5.25 GHz, both bands enabled (compress_hi) | 1 dB max | 0.1392 dB | 0.237 dB | ss_hot | yes |
+| load node peak against VSS with both tones at -30 dBm, bounded by the sg13_lv SOA of the follower gate and M3 drain (test_node_peak) | 1.6 V max | not run at tt | 1.496 V | ff_cold | yes |
+| peak drain-source voltage of the shared cascode with both tones at -30 dBm (test_m3_vds) | 1.6 V max | not run at tt | 0.847 V | ff_cold | yes |
+| detector level with both tones at -30 dBm and both bands on, inside the latch's input range (test_det_level) | 0.45 to 0.85 V | 0.5962 V | 0.5741 V | ff_cold | yes |
+| detector shift of a 2.14 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, low band alone (limit_shift_lo) | 6 mV max | 3.606 mV | 5.481 mV | ss_cold | yes |
+| detector shift of a 5.25 GHz band at the 8 dB S21 limit, tone at -30 dBm less the band's gain above 8 dB, high band alone (limit_shift_hi) | 7.5 mV max | 4.843 mV | 7.075 mV | ss_cold | yes |
+| gain from RFIN_LO minus gain from RFIN_HI, both at 2.14 GHz, both bands enabled (hi_rejection) | 15 dB min | 25.99 dB | 25.29 dB | ss_cold | yes |
+| M2 current in the selectable noise run over its concurrent current (selectable_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | yes |
+| M1 current in the selectable noise run over its concurrent current (selectable_m1_on) | 0.9 to 1.1 | 1.026 | 1.033 | ss_hot | yes |
+| loaded Q of the load's 2.14 GHz peak, LNA loaded by the buffer and the detector (loaded_q_lo) | 5  max | 4.272 | 4.292 | ss_hot | yes |
+| loaded Q of the load's 5.25 GHz peak, LNA loaded by the buffer and the detector (loaded_q_hi) | 5  max | 2.999 | 3.395 | ss_cold | yes |
+| follower gain into 50 ohm at 2.14 GHz (buffer_loss_lo) | -4 dB min | -3.45 dB | -3.45 dB | tt | yes |
+| follower gain into 50 ohm at 5.25 GHz (buffer_loss_hi) | -4 dB min | -3.395 dB | -3.395 dB | tt | yes |
+| wrong latch decisions at 20, 5 and 2 mV either way across VTH, with VTH at 0.45, 0.6 and 0.85 V, no mismatch (latch_decisions) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
+| Q of the load coil model at 2.14 GHz (coil_q_lo) | 9.5 to 10.5 | 10 | 10 | tt | yes |
+| Q of the load coil model at 5.25 GHz (coil_q_hi) | 9.5 to 10.5 | 10 | 10 | tt | yes |
+| M2 current with EN_HI left open and EN_LO high, over its current with both driven high (open_hi_m2_off) | -0.01 to 0.01 | 1.116e-06 | 1.593e-06 | ss_hot | yes |
+| M1 current with EN_LO left open and EN_HI high, over its current with both driven high (open_lo_m1_off) | -0.01 to 0.01 | 1.665e-06 | 2.391e-06 | ss_hot | yes |
+| least mu factor from 1 to 20 GHz, each input to RFOUT, VDD through 1 nH with 0.1 and 0.2 ohm (stability_above_1g) | 1  min | 1.464 | 1.338 | ff_cold | yes |
+| RFOUT swing 20 to 30 ns after a 0.2 pC kick over the first swing, VDD through 1 nH and 0.1 ohm, both bands on (ring_down) | 0.1  max | 9.16e-08 | 2.161e-07 | ss_hot | yes |
+| supply current with both enables driven low (standby) | 10 uA max | 0.2338 uA | 0.5913 uA | ss_hot | yes |
+| supply current with both enable pins left open (supply_both_open) | 10 uA max | 0.2338 uA | 0.5913 uA | ss_hot | yes |
+| S21 at 2.14 GHz, both bands enabled, every mismatch sample (s21_lo_mismatch) | 8 dB min | 15.45 to 15.76 dB | 13.03 dB | ss_cold sample 1 | yes |
+| S21 at 5.25 GHz, both bands enabled, every mismatch sample (s21_hi_mismatch) | 8 dB min | 16.13 to 16.55 dB | 15.04 dB | ss_cold sample 2 | yes |
+| NF at 2.14 GHz, both bands enabled, from .noise, every mismatch sample (nf_lo_mismatch) | 5 dB max | 2.03 to 2.067 dB | 2.534 dB | ss_hot sample 7 | yes |
+| latch switching point minus VTH at 0.6 V, with mismatch, which the tester's calibration through the latch takes up (latch_offset) | 25 mV max | not run at tt | 10.22 mV | tt, 3sigma of 8 samples | yes |
+| switching point after a forced low decision minus that after a forced high one, with mismatch, which the calibration cannot cancel (latch_memory) | 2 mV max | 0 to 0.01953 mV | 0.01953 mV | tt sample 3 | yes |
+| F_add at 2.14 GHz over the selectable F, both from .noise on the fitted blocks; 0.259 is 10^(1/10) - 1, the most that the 1 dB penalty limit of the specification allows (fadd_lo) | 0.259  max | 0.05711 | 0.06559 | ss_hot | yes |
 <!-- end of results table -->
 The coils and load capacitors were centred on the extraction of the drawn core, whose wiring adds more capacitance than the schematic's estimates, so on the schematic the input matches are weaker (S11 -9.3 dB at 2.14 GHz and -9.8 dB at 5.25 GHz at worst) than on the extracted core (-12.3 and -11.6 dB at worst; design notes, section Drawn core).
 
@@ -178,7 +180,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-On the extracted core, the sign-off run `signoff run signoff/wadband.toml` of the tree of commit c14bdbe in the working checkout (2026-12-24, 8 cores, nothing else running, verdict SIGNOFF OPEN) took 25.3 minutes on 8 cores (135 CPU minutes): 17.3 minutes for the macro's rows and 8.0 minutes for the planted faults, almost all of it `lo_degeneration_tenfold`, which reruns the function bench at the four corners, two corners at a time (it had four faults then, and signoff gives each fault an equal share of the cores). CI on a clean clone of commit d59581c with an empty HOME (2026-12-24, 17:44 to 18:11, 8 cores, verdicts SIGNOFF PASS for the core and SIGNOFF OPEN for the macro) took 27.2 minutes in all: 1292 s for the macro's rows and 291 s for its five planted faults. The host then ran about a third slower than in the c14bdbe run (the model bench at tt alone took 15.6 s against 11.5 s earlier the same day, and the function bench at tt took 340 s in CI against 237 s). The model bench adds about 15 s a corner. signoff gives each planted fault the cores of -j divided by the number of faults, and with the fifth fault and -j 8 the four function runs of `lo_degeneration_tenfold` went one after another, so CI of commits 396c16c and 69f73c4 took 44.5 and 44.9 minutes (faults 1258 and 1367 s); `make signoff` now passes -j 20, four cores a fault. The rows of the longest project benches (function_single, enable, compress, large_signal) open the project's rows in signoff/wadband.toml, since signoff runs the rows in the order written and function_single had waited behind the short benches until 952 s into the run of 396c16c. `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) took 16 s. At tt, with eight runs side by side, the function bench took 247 s and function_single 279 s (529 and 597 s on Magic's netlist with one instance a finger). On the schematic, CI on a clean clone of commit eba247f took 24.7 minutes.
+CI on a clean clone of commit 9c7d6c7 with an empty HOME (2026-12-25, 00:43 to 01:58, 8 cores, nothing else running, verdicts SIGNOFF PASS for the core and SIGNOFF OPEN for the macro) took 73.9 minutes: 3581 s for the macro's rows and 787 s for its six planted faults. That is over the 30 minutes that CI is meant to stay under. The host ran far slower than on earlier days: the model bench at tt alone took 21.5 s against 11.5 s on the day of commit c14bdbe and 15.6 s in CI of commit d59581c (27.2 minutes then), and the function bench took over 10 CPU minutes a corner against about 4. The enable bench now has five cases in place of three, and the fault `latch_no_regeneration` reruns the function bench at four corners, though it stops after the threshold search. `make signoff` passes -j 24, four cores for each of the six faults, so the spec phase runs about three ngspice runs a core, and each long bench's time-out allows for that. A first CI of commit 68c2750 on the same host stopped red after 55.9 minutes, because enable, compress, one large_signal run and one det sample passed their time-outs of 15 and 20 minutes; the time-outs are now 45 and 60 minutes. The detector's 32 mismatch runs and the two self-test benches take most of the time. In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 37 s in its checks.
 
 ## Open items
 
