@@ -5,12 +5,12 @@ VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim blocks crossings selftest-mismatch layout extracted plot model detector-record selftest-boundary venv pytest signoff test clean
+.PHONY: all sim cosim blocks crossings selftest-mismatch layout extracted plot model detector-record selftest-boundary venv pytest signoff test clean
 
 all: sim
 
 # MAIN JOB
-sim:
+sim: cosim
 	signoff sim signoff/wadband.toml function --corner tt
 
 # BLOCK BRING-UP AT TT
@@ -43,8 +43,16 @@ plot: layout
 	$(PYTHON_EXE) layout/plot_core.py
 
 # CROSSING CORNERS, OUTSIDE CI
-crossings:
+crossings: cosim
 	$(PYTHON) scripts/sweep.py
+
+# SEQUENCER IMAGE FOR THE FUNCTION BENCHES
+# The self-test benches run the sequencer in Icarus through ngspice's d_cosim.
+cosim: build/cosim/selftest.vvp
+
+build/cosim/selftest.vvp: rtl/selftest.sv benches/selftest_cosim.v
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/selftest.sv benches/selftest_cosim.v
 
 # BEHAVIOURAL MODEL
 model: build/model/wadband.osdi
@@ -61,7 +69,7 @@ selftest-boundary: extracted model venv
 	$(VENV)/bin/python scripts/model_records.py boundary
 
 # SELF-TEST WITH MISMATCH, OUTSIDE CI
-selftest-mismatch:
+selftest-mismatch: cosim
 	$(PYTHON) scripts/sweep.py --config mismatch/selftest.toml --corners tt,ss_cold \
 	  --bench function --bench function_single --samples 8 --workers 2 --jobs 3 \
 	  --output doc/selftest_mismatch.md --title "Self-test with mismatch" --target selftest-mismatch
@@ -83,14 +91,14 @@ pytest: venv
 # divided by the number of faults, at least one), and a share of one core runs them one
 # after another. The self-test's gain fault reruns the function bench at four corners: with
 # five faults and -j 8 those four runs took 1197 s back to back in CI. Four times the
-# number of faults (six) lets them run at once. Each ngspice run has one thread, so the
+# number of faults (seven) lets them run at once. Each ngspice run has one thread, so the
 # extra runs of the spec phase share the machine's cores.
-SIGNOFF_JOBS ?= 24
+SIGNOFF_JOBS ?= 28
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
-test: extracted model pytest signoff
+test: extracted model cosim pytest signoff
 
 clean:
 	rm -rf build

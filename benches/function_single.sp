@@ -5,10 +5,8 @@ wadband function_single: the self-test with the 2.14 GHz tone alone, then the 5.
 set num_threads=1
 
 * SEQUENCES
-* One run of two sequences. Expected results (bit 2 BOTH, bit 1 HI, bit 0 LO)
-* read 101 and 110.
+* Expected results (bit 2 BOTH, bit 1 HI, bit 0 LO) read 101 and 110.
 let tone_gains = 0
-let seq_run = vector(2)*0
 let seq_lo = vector(2)*0
 let seq_hi = vector(2)*0
 let seq_lo[0] = 1

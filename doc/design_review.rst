@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 8
      - A majority of four compares can tie, the SR latch powers up unknown, and DEC is not synchronous to the sequencer clock.
      - minor
-     - One dummy compare, then three with a majority, and two flip-flops on DEC.
-     - Comes with the sequencer (its testbench and the Icarus reset test), which is not built yet.
+     - One dummy compare, then three with a majority, and two flip-flops on DEC. The SR latch was later removed (finding 25), and DEC now returns to zero in every reset.
+     - ``logic`` (the rows ``logic`` and ``reset``: the sequencer's self-checking testbench, with split votes such as 1, 0, 1 and 0, 1, 1, and the Icarus reset test with DEC unknown), ``flow`` (``routed`` and ``slack``), and the planted fault ``majority_of_two`` (the third judged compare left out of the vote), which must fail ``logic``.
    * - 9
      - M1's VDS at ss_cold is about 0.29 V, not 0.35 V.
      - minor
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading it against the specification
      - The benched self-test moved VTH within each step (to 100 mV on the other side of the flip point for the dummy compare, then to a threshold with one rule for the LO step and another for the HI step), which no DC tester and no sequencer without a VTH output can drive. At ff, 85 C and 1.08 V the forced level, about 0.393 V, lay under the latch's range. With VTH held, the dummy compare expects the same bit as the judged ones, so a latch that stopped regenerating after its first decision kept DEC right through the NAND SR latch. The LO to HI step and the HI band waking from standby had no measured enable time.
      - serious
      - VTH is found once through the latch and held at the flip point less 9.5 mV for every step (the larger limit-shift row, 7.5 mV, plus a 2 mV guard). The SR latch is gone: DEC is the AND of a finished decision and returns to zero in every reset, so a compare without a decision reads 0. The enable bench steps EN_LO down as EN_HI rises, and wakes the HI band from standby. A search that finds no flip rejects the part.
-     - ``function`` and ``function_single`` at every corner with VTH held (``selftest`` and ``selftest_single``), ``latch_block`` (``latch_decisions``, which also needs DEC low before every compare), ``latch_offset`` (``latch_offset`` and ``latch_memory``), ``large_signal`` (``limit_shift_lo`` and ``limit_shift_hi``), ``enable`` at every corner (the project's rows ``lo_to_hi`` and ``wake_hi``), and the planted fault ``latch_no_regeneration`` (the tail device's drain on a misspelt net, so no compare decides), which must fail ``selftest``. The sequencer does not yet act in these runs: the tester's sources drive the enables and the latch clock on its schedule.
+     - ``function`` and ``function_single`` at every corner with VTH held (``selftest`` and ``selftest_single``), ``latch_block`` (``latch_decisions``, which also needs DEC low before every compare), ``latch_offset`` (``latch_offset`` and ``latch_memory``), ``large_signal`` (``limit_shift_lo`` and ``limit_shift_hi``), ``enable`` at every corner (the project's rows ``lo_to_hi`` and ``wake_hi``), and the planted fault ``latch_no_regeneration`` (the tail device's drain on a misspelt net, so no compare decides), which must fail ``selftest``. In both function benches the sequencer (rtl/selftest.sv in Icarus through d_cosim) drives the enables and the latch clock, and its result bits are counted.
    * - 26
      - The compression bench's four runs shared the measures ic and is without resetting them, and its stop check (1000 points) passed 5 ns into a 70 ns run, so a stalled run would have kept the previous run's integral.
      - minor

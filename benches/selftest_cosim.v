@@ -1,0 +1,34 @@
+// Sequencer in one input and one output vector, for ngspice's d_cosim.
+`timescale 1ns / 1ps
+
+module selftest_cosim (
+    input  wire [5:0] pins_in,   // clk, rst_n, start, user_en_lo, user_en_hi, dec from bit 5 down
+    output wire [6:0] pins_out   // en_lo low, en_hi low, latch_clk, result[2:0], done from bit 6 down
+);
+
+    wire       en_lo;
+    wire       en_hi;
+    wire       latch_clk;
+    wire [2:0] result;
+    wire       done;
+
+    selftest sequencer (
+        .clk(pins_in[5]),
+        .rst_n(pins_in[4]),
+        .start(pins_in[3]),
+        .user_en_lo(pins_in[2]),
+        .user_en_hi(pins_in[1]),
+        .dec(pins_in[0]),
+        .en_lo(en_lo),
+        .en_hi(en_hi),
+        .latch_clk(latch_clk),
+        .result(result),
+        .done(done)
+    );
+
+    // d_cosim holds every output at zero through the operating point, so the
+    // enables leave inverted and the bench's bridges invert them back. The
+    // operating point then has both bands on, as the idle user enables ask.
+    assign pins_out = {~en_lo, ~en_hi, latch_clk, result, done};
+
+endmodule

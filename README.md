@@ -2,7 +2,7 @@
 
 wadband is a concurrent dual-band low-noise amplifier hard macro on IHP SG13G2, built from sg13_lv devices at 1.2 V. A 2.14 GHz input and a 5.25 GHz input each drive their own inductively degenerated common-source device. The two devices share one common-gate cascode and one dual-resonant load, and a source follower drives the single 50 ohm output, so both bands are amplified at once. The 5.25 GHz input has a band-pass network (series MIM, shunt coil, series gate coil), which keeps that branch's own source noise out of the 2.14 GHz band. For production test, a square-law detector on the load node and a StrongARM latch compare the amplified level against a threshold pin, so a DC tester can screen each band's gain.
 
-Every block is at transistor level. The core (M1, M2, the shared cascode M3, the bias and their MIM and resistor parts) is drawn by layout/core.py (`make layout`, a klayout.db script that places the kit's PCells), and every row of the macro is judged on the core's capacitance extraction at the four corners, with mismatch samples where matching matters; the buffer, detector and latch are judged on their schematics. A behavioural model in Verilog-A is fitted to the transistors at every corner with the project's own measurement of F_add and branch gain (section Model and measurement). The self-test sequencer in SystemVerilog and the datasheet are not built yet (see Open items), so the self-test benches drive the test sequence from the tester's own sources.
+Every block is at transistor level. The core (M1, M2, the shared cascode M3, the bias and their MIM and resistor parts) is drawn by layout/core.py (`make layout`, a klayout.db script that places the kit's PCells), and every row of the macro is judged on the core's capacitance extraction at the four corners, with mismatch samples where matching matters; the buffer, detector and latch are judged on their schematics. A behavioural model in Verilog-A is fitted to the transistors at every corner with the project's own measurement of F_add and branch gain (section Model and measurement). The self-test sequencer is synthesisable SystemVerilog (rtl/selftest.sv), taken through the kit's stock OpenROAD flow, and it runs in Icarus inside the self-test benches. The datasheet is not built yet (see Open items).
 
 ![The drawn core](doc/core_layout.png)
 
@@ -64,7 +64,25 @@ DEC returns to zero in every reset of the latch, so it is read while CLK is high
 
 The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 5.25 GHz band at the 8 dB S21 limit, limit_shift_hi, and 6.0 mV for a 2.14 GHz band, limit_shift_lo) plus a 2 mV guard. A band at 8 dB or less therefore reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot), so it reads 1 with at least 5.06 mV to spare. A band between the two may read either way, which is the price of the guard.
 
-The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. The sequencer that will run these steps on chip is not built yet, so the function benches drive the enables and the latch clock from the tester's sources on the same schedule.
+The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. In both benches the sequencer below runs the steps (rtl/selftest.sv in Icarus through ngspice's d_cosim, built by `make cosim`), with its enables and latch clock on the macro's pins through 80 ps edges and 50 ohm, and the tester reads its result bits at done. The tester's part is the calibration, one DC level on VTH, the tones and a start pulse.
+
+## Self-test sequencer
+
+rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test on the next latch_clk rise. Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too.
+
+| Pin | Direction | Use |
+|---|---|---|
+| clk | in | 100 MHz |
+| rst_n | in | asynchronous reset, active low |
+| start | in | a rising edge starts a test |
+| user_en_lo, user_en_hi | in | the user's enables, passed to en_lo and en_hi outside a test |
+| dec | in | the macro's DEC |
+| en_lo, en_hi | out | to EN_LO and EN_HI |
+| latch_clk | out | to CLK, clk/4 (25 MHz), running whenever rst_n is high, so the tester's calibration also uses it |
+| result[2:0] | out | bit 0 LO, bit 1 HI, bit 2 BOTH, 1 for a band that pulled det below VTH |
+| done | out | high once a test has ended |
+
+The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
 
 ## Model and measurement
 
@@ -166,7 +184,8 @@ make blocks              # the LNA, the buffer with the detector, and the latch 
 make layout              # build/gds/core.gds from layout/core.py
 make extracted           # Magic's extraction of the core, with parallel fingers written as m
 make plot                # doc/core_layout.png from the GDS
-make test                # the extracted core, the model, the project's tests, then signoff run on each configuration in signoff/
+make cosim               # build/cosim/selftest.vvp, the sequencer image that the self-test benches run in Icarus
+make test                # the extracted core, the model, the sequencer image, the project's tests, then signoff run on each configuration in signoff/
 make model               # build/model/wadband.osdi from model/wadband.va with OpenVAF
 make crossings           # the crossing runs record, outside CI
 make selftest-mismatch   # the self-test with mismatch record, outside CI
@@ -176,7 +195,7 @@ make selftest-boundary   # the self-test's pass and fail boundary on the model, 
 
 A single bench at one corner runs with `signoff sim signoff/wadband.toml BENCH --corner tt`. `python3 scripts/results_table.py --label "..." --schematic-run DIR --schematic-label "..."` rewrites the results table above from the last sign-off run and a run on the schematic.
 
-The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, GNU make, patch and Python 3 with venv (pytest, numpy and the project's package python/ are installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
+The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog 13, OpenROAD with Yosys and the stock flow in `FLOW_HOME`, GNU make, patch and Python 3 with venv (pytest, numpy and the project's package python/ are installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
 
 ## Run time
 
@@ -191,10 +210,12 @@ CI on a clean clone of commit 9c7d6c7 with an empty HOME (2026-12-25, 00:43 to 0
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bias, core, lna, buffer, detector, latch, and the macro wadband |
+| rtl/selftest.sv | the self-test sequencer in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration and SDC for the sequencer, and the script that runs it |
 | model/wadband.va | the behavioural model in Verilog-A |
 | python/wadband/ | the measurement of F_add and branch gain from ngspice output, as a package |
 | models/coil.spice | lumped coils with Q = 10 at their band, and the load coil with Q = 10 at both bands |
-| benches/ | ngspice decks, one for each bench of the sign-off configuration; the two self-test decks share selftest_bench.inc, and five decks share the static pin ties |
+| benches/ | ngspice decks, one for each bench of the sign-off configuration; the two self-test decks share selftest_bench.inc and the sequencer's wrapper for d_cosim (selftest_cosim.v), benches/logic/ holds the sequencer's Icarus testbenches, and five decks share the static pin ties |
 | signoff/ | the sign-off configurations, the locked limits and the open list |
 | crossings/, mismatch/ | configurations for the crossing corners and for the self-test with mismatch, both outside CI |
 | scripts/ | the sweep that writes the crossing and mismatch records, the records made with the model, the finger merge of the extraction, and the README's results table |

@@ -84,6 +84,14 @@ layout/core.py draws the core, and every row of the macro is judged on its extra
 - **Two records wrote into one folder.** `make crossings` and `make selftest-mismatch`, started side by side, both ran the function bench into build/signoff/sweep_function, and signoff refused the second run ("another run is using"), so the crossing record had no self-test figure. Each record's runs now have a folder named after its make target.
 - **Control vectors were lost across transients.** Loop variables first set after a `tran` lived in that run's plot and were gone after the next one. Every variable is created in the const plot before the first transient.
 - **The self-test stalled only with the sequencer in the simulation.** With the sequencer acting through ngspice's co-simulation (d_cosim, Verilator), both self-test benches on the schematic at ss_hot and ff_cold had not finished after 60 minutes, twice, while tt and ss_cold took about 6 minutes. With the same sequence driven by the tester's sources (PWL enables, a pulse clock and a PWL threshold, each through 50 ohm with 80 ps edges), the function bench took about 197 s at tt, ss_hot and ff_cold alike (`signoff sim signoff/wadband.toml function --corner X -j 1`, 2026-12-24). So the stall comes with the co-simulation and not with the circuit, and the benches keep the tester's sources until the sequencer's co-simulation is built again.
+- **Icarus runs its image once in a process.** The self-test benches now run rtl/selftest.sv in Icarus through d_cosim. A second `tran` in the same ngspice process, with or without `reset`, starts the image again, and Icarus refuses it ("This VVP simulation has already run and can not be reused"), so every sequencer output stays at 0 with no more than a warning. The idle search and every sequence are therefore one transient. It stops 2 ns after each search read (`stop when time > T`), the tester alters VTH, and `resume` carries on with the sequencer still running. ngspice keeps the first run's method and step limit through a resume, so the whole transient takes trapezoidal steps of 20 ps, and the search no longer uses Gear with reltol 1e-4 and gmin 1e-11. Those settings mended stalls with 100 ps steps in two mismatch samples at ss_cold, where trapezoidal steps of 10 ps and Gear steps of 20 ps at most also found V_flip. `make selftest-mismatch` has not been rerun with this bench. The tone gains need 5 ps steps and no sequencer, so they run first in a circuit without it (`alterparam sequencer = 0` and `reset`, read by the `.if` in the bench), and the sequencer's circuit is built afterwards. ngspice also cuts trtol from 7 to 1 in any deck with XSPICE parts, which `set xtrtol=7` undoes. With this bench both benches finished at tt, ss_hot, ff_cold and ss_cold on the extracted core with no wrong decision and a margin of at least 5.07 mV (function_single at ss_hot, where the 2.14 GHz tone alone shifts det by 14.57 mV). We did not reproduce the Verilator stall, since Verilator is no longer used. Each corner ran in its own `signoff sim ... -j 1` call, three at a time, on a machine shared with other jobs (load average 5, rising to 27 on 8 cores):
+
+| Bench | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| function | 736 s | 855 s | 741 s | 899 s |
+| function_single | 742 s | 682 s | 748 s | 744 s |
+
+The benches with the tester's sources took 464 s (function) and 537 s (function_single) at tt on the same machine shortly before, at a load average near 5, so the two sets do not compare exactly. The single transient is 3.1 us of 20 ps steps, where the search used to take 100 ps Gear steps, and the 100 MHz tester clock adds four breakpoints every 10 ns. We have not measured the share of each.
 
 - **The gain fault's reruns ran one after another.** signoff gives each planted fault cores divided by the number of faults for its reruns. With the fifth fault (hi_gate_coil_tenfold) and -j 8 that share fell from two cores to one, and `lo_degeneration_tenfold` ran its four function runs back to back: the fault phase took 1258 s in CI of commit 396c16c and 1367 s in CI of commit 69f73c4, against 481 s in the last run with four faults. `make signoff` now passes -j 20, four cores a fault, so the four runs go at once; ngspice runs have one thread each, and the spec phase's runs share the eight cores.
 
