@@ -70,8 +70,10 @@ vclk clk_src 0 pulse(0 {vdd} 25.2n 80p 80p 19.92n 40n)
 * TIMING
 * After reset, latch_clk first rises at 15 ns and then every 40 ns. The sequencer
 * takes DEC 10 ns after a rise, and the tester reads it then too. The idle search
-* uses two compares a setting and reads the second. The first step begins at
-* 1105 ns, on the clock edge after a latch_clk rise, and the tester raises start
+* reads one compare a setting, from the second rise on, since DEC returns to zero
+* in every reset and the latch keeps 0.02 mV of the decision before (latch_memory).
+* The first step begins at 625 ns, on the clock edge after a latch_clk rise, and
+* the tester raises start
 * 33 ns before it, so that the sequencer aligns to that edge. A step takes 320 ns,
 * its dummy compare rises 150 ns in and its judged compares 190, 230 and 270 ns in,
 * done rises 960 ns after the first step, and the next sequence begins 1000 ns
@@ -80,7 +82,7 @@ let t_latch_first = 15n
 let t_latch = 40n
 let t_read = 10n
 let n_search = 13
-let t_first_step = 1105n
+let t_first_step = 625n
 let t_start = 33n
 let t_tone = 60n
 let t_sequence = 1000n
@@ -166,8 +168,9 @@ if tone_gains gt 0
   option method=trapezoidal reltol=1e-3 gmin=1e-12
   save v(rfout)
   tran 5p 125n
-  if length(time) lt 1000
-    echo "ERROR: tone transient stopped early"
+  let t_end = time[length(time) - 1]
+  if t_end lt 125n - 1p
+    echo "ERROR: tone transient stopped early at $&t_end s"
     quit 1
   end
   let src_amp = 0.02
@@ -233,7 +236,7 @@ let t_stop = t_first_step + t_sequence*(n_sequences - 1) + t_done + 20n
 * IDLE LEVEL THROUGH THE LATCH
 * Icarus runs a compiled image only once in a process, so the search and every
 * sequence are one transient. The run stops after each read, the tester sets
-* VTH for the next two compares 25 ns after that rise, while the latch is in
+* VTH for the next compare 25 ns after that rise, while the latch is in
 * reset, and the run resumes. With RF off and both bands on, VTH is bisected from
 * 0.40 to 0.90 V over 13 settings. The flip point includes the latch offset, which
 * the threshold then carries with it. Trapezoidal steps of 20 ps serve the search
@@ -247,7 +250,7 @@ let high = 0.90
 let k = 0
 while k lt n_search
   let middle = (low + high)/2
-  let t_expected = t_latch_first + t_latch*(2*k + 1)
+  let t_expected = t_latch_first + t_latch*(k + 1)
   let t_pause = t_expected + t_read + 2n
   stop when time > $&t_pause
 
@@ -266,16 +269,12 @@ while k lt n_search
   end
 
   * LATCH CLOCK AND ENABLES
-  let j = 0
-  while j lt 2
-    let t_find = t_expected - t_latch*(1 - j) - 2n
-    let t_rise = -1
-    meas tran t_rise when v(clk)=$&half rise=1 td=$&t_find
-    if (t_rise lt t_find) | (t_rise gt t_find + 4n)
-      echo "ERROR: no latch_clk rise near $&t_find s in the idle search"
-      quit 1
-    end
-    let j = j + 1
+  let t_find = t_expected - 2n
+  let t_rise = -1
+  meas tran t_rise when v(clk)=$&half rise=1 td=$&t_find
+  if (t_rise lt t_find) | (t_rise gt t_find + 4n)
+    echo "ERROR: no latch_clk rise near $&t_find s in the idle search"
+    quit 1
   end
   let en_lo_level = -1
   meas tran en_lo_level find v(en_lo) at=$&t_rise

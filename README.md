@@ -101,7 +101,7 @@ The measurement is a small package, python/wadband/ (measure.py and spice.py), i
 
 Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 9c7d6c7 with an empty HOME (2026-12-25, verdict SIGNOFF OPEN), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every built row is met at every corner. The logic, reset, routed and slack rows wait for the sequencer. The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner with VTH held, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The six planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), and `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12).
+On the extracted core every built row is met at every corner. The table predates the sequencer: its self-test rows come from the tester-driven benches, and it has no figure yet for the logic, reset, routed and slack rows, which `signoff sim` met on the commit that added the sequencer (2026-12-25: failures 0 over 1747 checks, unknown_outputs 0, violations 0 and worst slack 0.095 ns, a hold path at the fast corner; the co-simulated function benches at tt made no wrong decision, smallest margin 9.42 mV). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner with VTH held, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The six planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), and `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
 Figures from the sign-off run of CI on a clean clone of commit 9c7d6c7 (2026-12-25).
