@@ -62,7 +62,7 @@ The test power is -30 dBm into each driven input. The detector sees 0.61 of the 
 
 DEC returns to zero in every reset of the latch, so it is read while CLK is high. A compare that does not regenerate leaves DEC low, which reads as a fail in a step that expects a pass, and it can never repeat the decision before it.
 
-The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 5.25 GHz band at the 8 dB S21 limit, limit_shift_hi, and 6.0 mV for a 2.14 GHz band, limit_shift_lo) plus a 2 mV guard. A band at 8 dB or less therefore reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot), so it reads 1 with at least 5.06 mV to spare. A band between the two may read either way, which is the price of the guard.
+The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 5.25 GHz band at the 8 dB S21 limit, limit_shift_hi, and 6.0 mV for a 2.14 GHz band, limit_shift_lo) plus a 2 mV guard. A band at 8 dB or less therefore reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot, in the CI run named under Results), so it reads 1 with at least 5.05 mV to spare. A band between the two may read either way, which is the price of the guard.
 
 The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. In both benches the sequencer below runs the steps (rtl/selftest.sv in Icarus through ngspice's d_cosim, built by `make cosim`), with its enables and latch clock on the macro's pins through 80 ps edges and 50 ohm, and the tester reads its result bits at done. The tester's part is the calibration, one DC level on VTH, the tones and a start pulse.
 
@@ -99,12 +99,12 @@ The measurement is a small package, python/wadband/ (measure.py and spice.py), i
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 9c7d6c7 with an empty HOME (2026-12-25, verdict SIGNOFF OPEN), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
+Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 4b8d471 with an empty HOME (2026-12-25, verdict SIGNOFF PASS), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every built row is met at every corner. The table predates the sequencer: its self-test rows come from the tester-driven benches, and it has no figure yet for the logic, reset, routed and slack rows, which `signoff sim` met on the commit that added the sequencer (2026-12-25: failures 0 over 1747 checks, unknown_outputs 0, violations 0 and worst slack 0.095 ns, a hold path at the fast corner; the co-simulated function benches at tt made no wrong decision, smallest margin 9.42 mV). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). The self-test made no wrong decision at any corner with VTH held, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The six planted circuit faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), and `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12).
+On the extracted core every row is met at every corner, and the sequencer's rows too: the logic bench found no failure in 1747 checks and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.05 mV (ss_hot, the 2.14 GHz tone alone). The seven planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), and `majority_of_two` by logic (6 failed checks).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of CI on a clean clone of commit 9c7d6c7 (2026-12-25).
+Figures from the sign-off run of CI on a clean clone of commit 4b8d471 (2026-12-25).
 
 | Row | Limit | tt | Worst | Where | Met |
 |---|---|---|---|---|---|
@@ -125,10 +125,10 @@ Figures from the sign-off run of CI on a clean clone of commit 9c7d6c7 (2026-12-
 | from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.05664 us | ss_cold | yes |
 | model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | 0.1838 dB | 0.1838 dB | tt | yes |
 | model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | 0.07819 dB | 0.09243 dB | ff_cold | yes |
-| self-checking sequencer testbench around the model (logic) | 0 checks max | not measured | not measured |  | no |
-| outputs unknown after reset, in Icarus (reset) | 0 outputs max | not measured | not measured |  | no |
-| routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | not measured | not measured |  | no |
-| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | not measured | not measured |  | no |
+| self-checking sequencer testbench around the model (logic) | 0 checks max | 0 checks | 0 checks | tt | yes |
+| outputs unknown after reset, in Icarus (reset) | 0 outputs max | 0 outputs | 0 outputs | tt | yes |
+| routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | 0 violations | 0 violations | tt | yes |
+| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | 0.095 ns | 0.095 ns | tt | yes |
 | IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -3.942 dBm | -6.754 dBm | ss_hot | yes |
 | NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.046 dB | 2.506 dB | ss_hot | yes |
 | wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
@@ -199,7 +199,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-CI on a clean clone of commit 9c7d6c7 with an empty HOME (2026-12-25, 00:43 to 01:58, 8 cores, nothing else running, verdicts SIGNOFF PASS for the core and SIGNOFF OPEN for the macro) took 73.9 minutes: 3581 s for the macro's rows and 787 s for its six planted faults. That is over the 30 minutes that CI is meant to stay under. The host ran far slower than on earlier days: the model bench at tt alone took 21.5 s against 11.5 s on the day of commit c14bdbe and 15.6 s in CI of commit d59581c (27.2 minutes then), and the function bench took over 10 CPU minutes a corner against about 4. The enable bench now has five cases in place of three, and the fault `latch_no_regeneration` reruns the function bench at four corners, though it stops after the threshold search. `make signoff` passes -j 24, four cores for each of the six faults, so the spec phase runs about three ngspice runs a core, and each long bench's time-out allows for that. A first CI of commit 68c2750 on the same host stopped red after 55.9 minutes, because enable, compress, one large_signal run and one det sample passed their time-outs of 15 and 20 minutes; the time-outs are now 45 and 60 minutes. The detector's 32 mismatch runs and the two self-test benches take most of the time. In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 37 s in its checks.
+CI on a clean clone of commit 4b8d471 with an empty HOME (2026-12-25, 04:37 to 05:27, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 49.9 minutes: 2328 s for the macro's rows and 624 s for its seven planted faults. That is over the 30 minutes that CI is meant to stay under. The same CI on commit 9c7d6c7 took 73.9 minutes (3581 s and 787 s) on the same host, which then ran about twice as slow as on earlier days (the model bench at tt alone 21.5 s against 11.5 s on the day of commit c14bdbe and 15.6 s in CI of commit d59581c, 27.2 minutes then). Since then the threshold search reads one compare a setting, which cut the self-test transient from 3.1 to 2.6 us, and the sequencer runs in Icarus inside it. `make signoff` passes -j 28, four cores for each of the seven faults, so the spec phase runs about three ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. The detector's 32 mismatch runs, the two self-test benches and the enable bench take most of the time. In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 28 s in its checks.
 
 ## Open items
 
