@@ -10,11 +10,15 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: sim
 
 # MAIN JOB
-sim: cosim
+# Every target that simulates builds what its benches read first: the extracted core,
+# the model, the venv and the sequencer's image, so a fresh clone runs `make sim`.
+BUILT := extracted model venv cosim
+
+sim: $(BUILT)
 	signoff sim signoff/wadband.toml function --corner tt
 
 # BLOCK BRING-UP AT TT
-blocks:
+blocks: $(BUILT)
 	signoff sim signoff/wadband.toml lna_block --corner tt
 	signoff sim signoff/wadband.toml buffer_block --corner tt
 	signoff sim signoff/wadband.toml latch_block --corner tt
@@ -40,10 +44,10 @@ extracted: layout
 	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice build/merged/core.spice
 
 plot: layout
-	$(PYTHON_EXE) layout/plot_core.py
+	$(PYTHON) layout/plot_core.py
 
 # CROSSING CORNERS, OUTSIDE CI
-crossings: cosim
+crossings: $(BUILT)
 	$(PYTHON) scripts/sweep.py
 
 # SEQUENCER IMAGE FOR THE FUNCTION BENCHES
@@ -62,23 +66,24 @@ build/model/wadband.osdi: model/wadband.va
 	openvaf model/wadband.va -o $@
 
 # RECORDS MADE WITH THE MODEL, OUTSIDE CI
-detector-record: extracted model venv
+detector-record: $(BUILT)
 	$(VENV)/bin/python scripts/model_records.py detector
 
-selftest-boundary: extracted model venv
+selftest-boundary: $(BUILT)
 	$(VENV)/bin/python scripts/model_records.py boundary
 
 # SELF-TEST WITH MISMATCH, OUTSIDE CI
-selftest-mismatch: cosim
+selftest-mismatch: $(BUILT)
 	$(PYTHON) scripts/sweep.py --config mismatch/selftest.toml --corners tt,ss_cold \
 	  --bench function --bench function_single --samples 8 --workers 2 --jobs 3 \
 	  --output doc/selftest_mismatch.md --title "Self-test with mismatch" --target selftest-mismatch
 
 # PROJECT TESTS
-# The package is reinstalled from python/ whenever its source changes.
-$(VENV)/installed: python/pyproject.toml $(wildcard python/wadband/*.py)
+# The package is reinstalled from python/ whenever its source changes, and the venv
+# whenever this file changes the packages that it installs.
+$(VENV)/installed: Makefile python/pyproject.toml $(wildcard python/wadband/*.py)
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest numpy
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest numpy scipy
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps --force-reinstall ./python
 	touch $@
 
@@ -91,14 +96,14 @@ pytest: venv
 # divided by the number of faults, at least one), and a share of one core runs them one
 # after another. The self-test's gain fault reruns the function bench at four corners: with
 # five faults and -j 8 those four runs took 1197 s back to back in CI. Four times the
-# number of faults (seven) lets them run at once. Each ngspice run has one thread, so the
+# number of faults (eight) lets them run at once. Each ngspice run has one thread, so the
 # extra runs of the spec phase share the machine's cores.
-SIGNOFF_JOBS ?= 28
+SIGNOFF_JOBS ?= 32
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
-test: extracted model cosim pytest signoff
+test: $(BUILT) pytest signoff
 
 clean:
 	rm -rf build

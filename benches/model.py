@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from wadband import spice
 from wadband.measure import (MeasurementError, branch_gain_db, f_add_from_contributions, f_add_from_runs,
@@ -24,6 +25,11 @@ LO_WINDOW = (1.74e9, 2.54e9)
 HI_WINDOW = (1.0e9, 8.0e9)
 LOAD_WINDOW = (0.8e9, 9.0e9)
 OUT_WINDOWS = ((1.74e9, 2.54e9), (4.85e9, 5.65e9))
+
+# The bands, where the gains are fitted and the model is compared with the transistors:
+# 7 and 21 points of the 10 MHz grid.
+BAND_LO = (2.11e9, 2.17e9)
+BAND_HI = (5.15e9, 5.35e9)
 
 # Detector drive: node amplitudes from -40 to -10 dBm with 15 dB ahead of the node, rising,
 # because the detector recovers from a large shift by slewing. The first step gives the time constant.
@@ -245,53 +251,21 @@ write det_hi.raw v(det) v(in)
 
 
 # FITS
-def levenberg_marquardt(residual, start, iterations=400):
-    """Least squares on log parameters, so every fitted element stays positive."""
-    x = np.log(np.asarray(start, float))
-    with np.errstate(all="ignore"):
-        return _descend(residual, x, iterations, (x - SPAN, x + SPAN))
-
-
 # An element that the data cannot see drifts towards zero or infinity in log space,
 # and at zero the model refuses it (r_p on the schematic core at tt). Each parameter
 # stays within 1e10 of its start.
 SPAN = np.log(1e10)
 
 
-def _descend(residual, x, iterations, bounds):
-    r = residual(np.exp(x))
-    cost = r @ r
-    damping = 1e-2
-    for _ in range(iterations):
-        jacobian = np.empty((r.size, x.size))
-        for j in range(x.size):
-            step = np.zeros_like(x)
-            step[j] = 1e-6
-            jacobian[:, j] = (residual(np.exp(x + step)) - r) / 1e-6
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ r
-
-        # A parameter with no effect on the residual leaves a zero on the diagonal,
-        # and Marquardt's scaling alone would leave the system singular.
-        scale = np.diag(normal)
-        floor = 1e-12 * scale.max() if scale.max() > 0 else 1.0
-        scale = np.where(scale > 0, scale, floor)
-        while True:
-            delta = np.clip(x + np.linalg.solve(normal + damping * np.diag(scale), -gradient), *bounds) - x
-            trial = residual(np.exp(x + delta))
-            trial_cost = trial @ trial
-            if np.isfinite(trial_cost) and trial_cost < cost:
-                break
-            damping *= 4
-            if damping > 1e12:
-                return np.exp(x)
-        x, r = x + delta, trial
-        converged = cost - trial_cost < 1e-12 * cost
-        cost = trial_cost
-        damping = max(damping / 3, 1e-9)
-        if converged:
-            break
-    return np.exp(x)
+def fit_positive(residual, start):
+    """Least squares on log parameters, so every fitted element stays positive."""
+    x = np.log(np.asarray(start, float))
+    with np.errstate(all="ignore"):
+        result = least_squares(lambda y: residual(np.exp(y)), x, bounds=(x - SPAN, x + SPAN),
+                               x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=4000)
+    if result.status <= 0 or not np.all(np.isfinite(result.fun)):
+        raise BenchError(f"least squares did not converge: {result.message}")
+    return np.exp(result.x)
 
 
 def window(frequency, limits):
@@ -373,15 +347,15 @@ def fit(ac):
     # High-band input: band-pass, from the drawn values.
     z_hi = 50 * ac["ac_hi"]["v(rfin_hi)"] / (1 - ac["ac_hi"]["v(rfin_hi)"])
     band = window(frequency, HI_WINDOW)
-    hi = levenberg_marquardt(lambda p: relative(z_bandpass(p, s[band]), z_hi[band]),
-                             (0.5e-12, 1.8e-9, 6, 50, 3.5e-9, 0.26e-12))
+    hi = fit_positive(lambda p: relative(z_bandpass(p, s[band]), z_hi[band]),
+                      (0.5e-12, 1.8e-9, 6, 50, 3.5e-9, 0.26e-12))
     figures["fit_input_hi_pct"] = 100 * worst(z_bandpass(hi, s[band]), z_hi[band])
 
     # Load, from the drawn values.
     z_load = ac["ac_load"]["v(out)"]
     band = window(frequency, LOAD_WINDOW)
-    load = levenberg_marquardt(lambda p: relative(1 / y_load(p, s[band]), z_load[band]),
-                               (1 / 300, 0.3e-12, 2.35e-9, 3, 12, 9.28e-9, 0.4e-12))
+    load = fit_positive(lambda p: relative(1 / y_load(p, s[band]), z_load[band]),
+                        (1 / 300, 0.3e-12, 2.35e-9, 3, 12, 9.28e-9, 0.4e-12))
     figures["fit_load_pct"] = 100 * worst(1 / y_load(load, s[band]), z_load[band])
 
     # Output impedance: linear in r, l and 1/c, the 50 ohm load taken off.
@@ -394,28 +368,48 @@ def fit(ac):
     centres = window(frequency, (F_LO, F_LO)) | window(frequency, (F_HI, F_HI))
     figures["fit_output_pct"] = 100 * worst(z_series(out, s[centres]), z_out[centres])
 
-    # Buffer gain: exact at both band centres, a zero if it rises and a pole if it falls.
-    follow = {}
-    for name, key, at_hz in (("lo", "ac_lo", F_LO), ("hi", "ac_hi", F_HI)):
-        ratio = point(frequency, ac[key]["v(rfout)"] / ac[key]["v(out)"], at_hz)
-        z_o = z_series(out, 2j * np.pi * at_hz)
-        follow[name] = abs(ratio * (50 + z_o) / 50)
-    w_lo, w_hi = 2 * np.pi * F_LO, 2 * np.pi * F_HI
-    rise = (follow["hi"] / follow["lo"]) ** 2
-    tau_zero = tau_pole = 0.0
-    if rise >= 1:
-        tau_zero = float(np.sqrt((rise - 1) / (w_hi**2 - rise * w_lo**2)))
-        a_buf = follow["lo"] / np.sqrt(1 + (w_lo * tau_zero) ** 2)
-    else:
-        tau_pole = float(np.sqrt((1 / rise - 1) / (w_hi**2 - w_lo**2 / rise)))
-        a_buf = follow["lo"] * np.sqrt(1 + (w_lo * tau_pole) ** 2)
-    buffer = (float(a_buf), tau_zero, tau_pole)
+    # Buffer gain across both bands, with the fitted output impedance into 50 ohm: a
+    # zero if it rises and a pole if it falls (a zero and a pole together have no unique
+    # fit), whichever fits better.
+    bands = window(frequency, BAND_LO) | window(frequency, BAND_HI)
+    ratio = np.where(frequency < F_HI - 1e9, ac["ac_lo"]["v(rfout)"] / ac["ac_lo"]["v(out)"],
+                     ac["ac_hi"]["v(rfout)"] / ac["ac_hi"]["v(out)"])[bands]
+    follow = db(ratio * (50 + z_series(out, s[bands])) / 50)
+    candidates = []
+    for kind in ("zero", "pole"):
+        def follower_error(p, kind=kind):
+            tau = 1e-12 * p[1]
+            shape = (p[0], tau, 0.0) if kind == "zero" else (p[0], 0.0, tau)
+            return db(buffer_gain(shape, s[bands])) - follow
 
-    # Transconductances from the measured load at each band centre.
-    gm = {}
-    for name, key, at_hz, gate, p in (("lo", "ac_lo", F_LO, gate_lo, lo), ("hi", "ac_hi", F_HI, gate_hi, hi)):
-        drain = point(frequency, ac[key]["v(out)"] / z_load, at_hz)
-        gm[name] = float(abs(drain) / abs(gate(p, 2j * np.pi * at_hz)))
+        result = least_squares(follower_error, (10 ** (np.mean(follow) / 20), 1.0), bounds=([1e-3, 0], [10, 1e3]))
+        if result.status <= 0:
+            raise BenchError(f"follower fit with a {kind} did not converge: {result.message}")
+        tau = 1e-12 * float(result.x[1])
+        shape = (float(result.x[0]), tau, 0.0) if kind == "zero" else (float(result.x[0]), 0.0, tau)
+        candidates.append((float(np.max(abs(result.fun))), shape))
+    figures["fit_follower_db"], buffer = min(candidates)
+
+    parameters = {
+        "r_lo": lo[0], "l_lo": lo[1], "c_lo": lo[2],
+        "c_p": hi[0], "l_p": hi[1], "r_p": hi[2], "r_hi": hi[3], "l_hi": hi[4], "c_hi": hi[5],
+        "g_load": load[0], "c_1": load[1], "l_1": load[2], "r_1": load[3], "r_2": load[4], "l_2": load[5], "c_2": load[6],
+        "a_buf": buffer[0], "tau_zero": buffer[1], "tau_pole": buffer[2], "r_o": out[0], "l_o": out[1], "c_o": out[2],
+    }
+
+    # Transconductances: the model's S21 against the transistors' across each band, in dB.
+    for name, key, limits in (("lo", "ac_lo", BAND_LO), ("hi", "ac_hi", BAND_HI)):
+        band = window(frequency, limits)
+        measured = db(2 * ac[key]["v(rfout)"][band])
+
+        def s21_error(p):
+            return predicted_s21(dict(parameters, **{f"gm_{name}": p[0]}), frequency[band], name) - measured
+
+        start = (0.05,)
+        result = least_squares(s21_error, start, bounds=([1e-6], [10]), xtol=1e-12, ftol=1e-12)
+        if result.status <= 0:
+            raise BenchError(f"gm_{name} fit did not converge: {result.message}")
+        parameters[f"gm_{name}"] = float(result.x[0])
 
     # Gain with the other band disabled, over the concurrent gain, at each centre.
     alone = {}
@@ -423,14 +417,12 @@ def fit(ac):
         concurrent = point(frequency, ac[f"ac_{name}"]["v(out)"], at_hz)
         alone[name] = float(abs(ac[f"ac_{name}_alone"]["v(out)"][0]) / abs(concurrent))
 
-    parameters = {
-        "alone_lo": alone["lo"], "alone_hi": alone["hi"],
-        "r_lo": lo[0], "l_lo": lo[1], "c_lo": lo[2], "gm_lo": gm["lo"],
-        "c_p": hi[0], "l_p": hi[1], "r_p": hi[2], "r_hi": hi[3], "l_hi": hi[4], "c_hi": hi[5], "gm_hi": gm["hi"],
-        "g_load": load[0], "c_1": load[1], "l_1": load[2], "r_1": load[3], "r_2": load[4], "l_2": load[5], "c_2": load[6],
-        "a_buf": buffer[0], "tau_zero": buffer[1], "tau_pole": buffer[2], "r_o": out[0], "l_o": out[1], "c_o": out[2],
-    }
+    parameters.update({"alone_lo": alone["lo"], "alone_hi": alone["hi"]})
     return {key: float(value) for key, value in parameters.items()}, figures
+
+
+def db(values):
+    return 20 * np.log10(abs(values))
 
 
 def predicted_s21(parameters, at_hz, band):
@@ -540,8 +532,8 @@ def detector_law(runs):
     used = squares < DET_FIT_MAX**2 / 2
     small = int(np.argmin(squares))
     start = (shifts[small] / squares[small], 0.03)
-    law = levenberg_marquardt(lambda p: (p[0] * squares[used] / np.sqrt(1 + squares[used] / p[1]) - shifts[used]) / shifts[used],
-                              start)
+    law = fit_positive(lambda p: (p[0] * squares[used] / np.sqrt(1 + squares[used] / p[1]) - shifts[used]) / shifts[used],
+                       start)
     predicted = law[0] * squares / np.sqrt(1 + squares / law[1])
     idle = float(np.mean(runs["lo"]["v(det)"].real[(runs["lo"]["time"].real > 0.25 * DET_WINDOW)
                                                      & (runs["lo"]["time"].real < DET_WINDOW)]))
@@ -566,6 +558,10 @@ nmodel vdd 0 rfin_lo rfin_hi rfout en_lo en_hi det wadband_fit
 """
 
 
+def band_points(limits):
+    return int(round((limits[1] - limits[0]) / 10e6)) + 1
+
+
 def model_runs(folder, card):
     body = f"""
 .param vdd={os.environ.get("SIGNOFF_VDD", "1.2")}
@@ -580,11 +576,11 @@ vp3 rfout 0 dc 0 ac 1 portnum 3 z0 50
 .control
 pre_osdi {OSDI}
 set num_threads=1
-sp lin 1 {F_LO} {F_LO}
+sp lin {band_points(BAND_LO)} {BAND_LO[0]} {BAND_LO[1]}
 let s21 = db(s_3_1)
 let s11 = db(s_1_1)
 write model_sp_lo.raw s21 s11
-sp lin 1 {F_HI} {F_HI}
+sp lin {band_points(BAND_HI)} {BAND_HI[0]} {BAND_HI[1]}
 let s21 = db(s_3_2)
 let s11 = db(s_2_2)
 write model_sp_hi.raw s21 s11
@@ -622,8 +618,10 @@ write model_noise_selectable.raw inoise_spectrum
     index = int(np.argmin(abs(concurrent["frequency"].real - F_LO)))
     f_concurrent = concurrent["inoise_spectrum"].real[index] ** 2 / KT0R
     f_model_selectable = selectable["inoise_spectrum"].real[index] ** 2 / KT0R
-    return {"s21_lo": float(sp_lo["s21"].real[0]), "s21_hi": float(sp_hi["s21"].real[0]),
-            "s11_lo": float(sp_lo["s11"].real[0]), "s11_hi": float(sp_hi["s11"].real[0]),
+    sweeps = {"lo": sp_lo, "hi": sp_hi}
+    return {"frequency": {band: sweeps[band]["frequency"].real for band in sweeps},
+            "s21": {band: sweeps[band]["s21"].real for band in sweeps},
+            "s11": {band: sweeps[band]["s11"].real for band in sweeps},
             "fadd": float(f_concurrent - f_model_selectable), "f_selectable": float(f_model_selectable)}
 
 
@@ -660,24 +658,39 @@ def main():
     card.write_text(model_card(parameters))
 
     # MODEL AGAINST TRANSISTORS
+    # The compiled model's S21 at each point of each band, concurrent, against the
+    # transistors' on the same grid, and against the fitted equations (a slip in
+    # model/wadband.va shows in both).
     frequency = ac["ac_lo"]["frequency"].real
-    s21 = {"lo": branch_gain_db(frequency, 2 * ac["ac_lo"]["v(rfout)"], F_LO).value,
-           "hi": branch_gain_db(frequency, 2 * ac["ac_hi"]["v(rfout)"], F_HI).value}
     model = model_runs(folder, card)
+    s21, centre, band_error, equations_error = {}, {}, {}, 0.0
     for band, at_hz in (("lo", F_LO), ("hi", F_HI)):
-        if abs(model[f"s21_{band}"] - predicted_s21(parameters, at_hz, band)) > 0.01:
-            raise BenchError(f"compiled model gives S21 {model[f's21_{band}']:.3f} dB at {band}, its equations "
-                             f"{predicted_s21(parameters, at_hz, band):.3f} dB")
+        points = model["frequency"][band]
+        if points.size != band_points(BAND_LO if band == "lo" else BAND_HI):
+            raise BenchError(f"model sweep of band {band} has {points.size} points")
+        transistors = np.array([branch_gain_db(frequency, 2 * ac[f"ac_{band}"]["v(rfout)"], f).value for f in points])
+        error = model["s21"][band] - transistors
+        band_error[band] = float(np.max(abs(error)))
+        equations_error = max(equations_error,
+                              float(np.max(abs(model["s21"][band] - predicted_s21(parameters, points, band)))))
+        index = int(np.argmin(abs(points - at_hz)))
+        if abs(points[index] - at_hz) > 1:
+            raise BenchError(f"model sweep of band {band} misses {at_hz:.4g} Hz")
+        s21[band] = float(transistors[index])
+        centre[band] = {"s21": float(model["s21"][band][index]), "s11": float(model["s11"][band][index])}
 
     out = {
-        "s21_err_lo_db": abs(model["s21_lo"] - s21["lo"]),
-        "s21_err_hi_db": abs(model["s21_hi"] - s21["hi"]),
+        "s21_err_lo_db": abs(centre["lo"]["s21"] - s21["lo"]),
+        "s21_err_hi_db": abs(centre["hi"]["s21"] - s21["hi"]),
+        "model_band_lo_db": band_error["lo"],
+        "model_band_hi_db": band_error["hi"],
+        "model_equations_db": equations_error,
         "s21_lo_db": s21["lo"],
         "s21_hi_db": s21["hi"],
-        "model_s21_lo_db": model["s21_lo"],
-        "model_s21_hi_db": model["s21_hi"],
-        "model_s11_lo_db": model["s11_lo"],
-        "model_s11_hi_db": model["s11_hi"],
+        "model_s21_lo_db": centre["lo"]["s21"],
+        "model_s21_hi_db": centre["hi"]["s21"],
+        "model_s11_lo_db": centre["lo"]["s11"],
+        "model_s11_hi_db": centre["hi"]["s11"],
         "gm_lo_ms": 1e3 * parameters["gm_lo"],
         "gm_hi_ms": 1e3 * parameters["gm_hi"],
         "alone_lo_db": 20 * np.log10(parameters["alone_lo"]),

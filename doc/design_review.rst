@@ -137,6 +137,16 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - Finding 13.
      - ``make crossings`` (the two self-test benches, the blocks' short benches and the enable bench at the six crossings, written to a crossing runs record under doc/). The run at commit 89f11e1 (2026-12-24; its uncommitted changes were documents only) took both self-test benches to the six crossings as well, and it met every row there: no wrong self-test decision at any crossing, with the smallest margin 7.38 mV (ff, 85 C, 1.08 V, bcs passives, each tone alone). The closest margins otherwise are standby at 8.0 uA against 10 uA (ff, 85 C, 1.08 V, bcs passives), test_det_level at 0.457 V against 0.45 V (ff, 85 C, 1.08 V, wcs passives) and s11_lo at -8.4 dB against -7 dB (ss, -20 C, bcs passives).
+   * - 23
+     - The model's agreement rows compared the model with its own fitting points. Each gm and the follower's gain were set exactly at 2.14 and 5.25 GHz, and model_lo and model_hi read S21 at the same two points, so they showed only the load fit's residual there, and no slip in gain, match or buffer could move them.
+     - serious
+     - The follower's gain (with a zero or a pole, whichever fits better) and each gm are fitted by least squares (scipy's least_squares, with bounds) across 2110 to 2170 MHz and 5150 to 5350 MHz, on the 10 MHz grid of the AC runs, and the compiled model is simulated with .sp at every point of both bands. The hand-written Levenberg-Marquardt in the model bench is gone; the network fits use the same least squares on log parameters.
+     - ``model`` at every corner: the project's rows ``model_band_lo`` and ``model_band_hi`` (worst S21 difference across each band, concurrent, at most 1 dB), and the planted fault ``model_load_loss_slip`` (the first load branch's loss divided by r_2 in place of r_1 in model/wadband.va), which must fail ``model_band_lo``; on a patched copy at tt it gave 4.19 dB (``signoff sim ... model --corner tt``, 2026-12-25).
+   * - 24
+     - On a fresh clone, ``make sim`` (the README's main command), ``make blocks``, ``make crossings`` and ``make selftest-mismatch`` stopped with "no file build/merged/core.spice", since none built the extracted core, and ``make plot`` called an undefined ``$(PYTHON_EXE)``. The crossing and mismatch records predate the extracted core.
+     - serious
+     - Every target that simulates depends on the extracted core, the model, the venv and the sequencer's image, and ``make plot`` runs the project's Python. The records are not yet rerun on the extraction.
+     - CI's main-command step: ``.ci/run`` runs ``make sim`` on a clean checkout of its own beside ``make test`` and fails if it fails or prints no self-test figure, which it would have done before the fix.
    * - 25
      - The benched self-test moved VTH within each step (to 100 mV on the other side of the flip point for the dummy compare, then to a threshold with one rule for the LO step and another for the HI step), which no DC tester and no sequencer without a VTH output can drive. At ff, 85 C and 1.08 V the forced level, about 0.393 V, lay under the latch's range. With VTH held, the dummy compare expects the same bit as the judged ones, so a latch that stopped regenerating after its first decision kept DEC right through the NAND SR latch. The LO to HI step and the HI band waking from standby had no measured enable time.
      - serious

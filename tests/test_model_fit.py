@@ -36,17 +36,24 @@ def test_series_reactance_keeps_the_sign_of_each_term():
 def test_load_fit_recovers_a_known_load_from_the_drawn_start():
     measured = 1 / bench.y_load(LOAD, S)
     band = bench.window(FREQUENCY, bench.LOAD_WINDOW)
-    fitted = bench.levenberg_marquardt(lambda p: bench.relative(1 / bench.y_load(p, S[band]), measured[band]),
-                                       (1 / 300, 0.3e-12, 2.35e-9, 3, 12, 9.28e-9, 0.4e-12))
+    fitted = bench.fit_positive(lambda p: bench.relative(1 / bench.y_load(p, S[band]), measured[band]),
+                                (1 / 300, 0.3e-12, 2.35e-9, 3, 12, 9.28e-9, 0.4e-12))
     assert bench.worst(1 / bench.y_load(fitted, S[band]), measured[band]) < 1e-4
 
 
 def test_bandpass_fit_recovers_a_known_input():
     measured = bench.z_bandpass(BANDPASS, S)
     band = bench.window(FREQUENCY, bench.HI_WINDOW)
-    fitted = bench.levenberg_marquardt(lambda p: bench.relative(bench.z_bandpass(p, S[band]), measured[band]),
-                                       (0.5e-12, 1.8e-9, 6, 50, 3.5e-9, 0.26e-12))
+    fitted = bench.fit_positive(lambda p: bench.relative(bench.z_bandpass(p, S[band]), measured[band]),
+                                (0.5e-12, 1.8e-9, 6, 50, 3.5e-9, 0.26e-12))
     assert bench.worst(bench.z_bandpass(fitted, S[band]), measured[band]) < 1e-3
+
+
+def test_band_points_of_the_10_mhz_grid():
+    assert bench.band_points(bench.BAND_LO) == 7
+    assert bench.band_points(bench.BAND_HI) == 21
+    for limits in (bench.BAND_LO, bench.BAND_HI):
+        assert bench.window(FREQUENCY, limits).sum() == bench.band_points(limits)
 
 
 def test_gate_voltage_of_a_matched_series_input():

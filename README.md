@@ -93,7 +93,7 @@ model/wadband.va (module `wadband_model`, the macro's pins less VTH, CLK and DEC
 - noise at 2.14 GHz as white noise in series with RFIN_LO, f_own (F - 1 with the 5.25 GHz band off) plus f_add while EN_HI is high, in units of 4 k T0 Rs;
 - the detector as det = v_idle - k_det m / sqrt(1 + m / m_sat), where m is the load voltage's mean square through a first-order filter of tau_det, with a soft floor at VSS.
 
-`make model` builds it with OpenVAF into build/model/wadband.osdi, and CI builds it before `signoff run`. The `model` bench (benches/model.py, a command bench whose cells are core, buffer and detector) fits it at each corner, on the extracted core: the LNA with the buffer and detector in AC (each input, the load node and the output impedance from 0.5 to 10 GHz on a 10 MHz grid), .noise at 2.14 GHz (concurrent, with the idle branch's passives silent, and with the 5.25 GHz band off), and the detector block alone with a rising staircase of tones. It fits the input networks, the load and the output by least squares, takes each gm and the follower's gain at the band centres, and takes F_add and the detector law from the measurement package. It then simulates the model with .sp and .noise in the same bench, checks the compiled model against the fitted equations within 0.01 dB, and prints s21_err_lo_db and s21_err_hi_db (rows model_lo and model_hi), the fitted gains, F_add, the detector law and each fit's error. The project's row fadd_lo holds F_add over the selectable F to 0.259, the most that the 1 dB penalty allows, and the planted fault `hi_gate_coil_tenfold` (Lg2 of 30 nH in place of 3 nH) must fail it. In the CI run named under Results the model's S21 lay within 0.19 dB of the transistors' at 2.14 GHz and within 0.10 dB at 5.25 GHz at every corner, F_add over the selectable F was 0.049 to 0.066, and the fault took it to 0.91 to 1.12.
+`make model` builds it with OpenVAF into build/model/wadband.osdi, and CI builds it before `signoff run`. The `model` bench (benches/model.py, a command bench whose cells are core, buffer and detector) fits it at each corner, on the extracted core: the LNA with the buffer and detector in AC (each input, the load node and the output impedance from 0.5 to 10 GHz on a 10 MHz grid), .noise at 2.14 GHz (concurrent, with the idle branch's passives silent, and with the 5.25 GHz band off), and the detector block alone with a rising staircase of tones. It fits the input networks, the load and the output by least squares (scipy's least_squares), then the follower's gain and each gm by least squares across 2110 to 2170 MHz and 5150 to 5350 MHz, and takes F_add and the detector law from the measurement package. It then simulates the model with .sp at every 10 MHz point of both bands and with .noise in the same bench, and prints s21_err_lo_db and s21_err_hi_db at the centres (rows model_lo and model_hi), model_band_lo_db and model_band_hi_db, the worst S21 difference across each band, concurrent (the project's rows model_band_lo and model_band_hi, at most 1 dB), model_equations_db (the compiled model against its fitted equations), the fitted gains, F_add, the detector law and each fit's error. The planted fault `model_load_loss_slip` (the first load branch's loss divided by r_2 in place of r_1 in model/wadband.va) must fail model_band_lo. The project's row fadd_lo holds F_add over the selectable F to 0.259, the most that the 1 dB penalty allows, and the planted fault `hi_gate_coil_tenfold` (Lg2 of 30 nH in place of 3 nH) must fail it. With the gains fitted across each band, the model bench at tt gave 0.018 dB across the 2.14 GHz band and 0.071 dB across the 5.25 GHz band (`signoff sim signoff/wadband.toml model --corner tt`, 2026-12-25), and the slip 4.19 dB. With the gains fitted at the centres, in the CI run named under Results, the model's S21 lay within 0.19 dB of the transistors' at 2.14 GHz and within 0.10 dB at 5.25 GHz at every corner, F_add over the selectable F was 0.049 to 0.066, and the fault took it to 0.91 to 1.12.
 
 The measurement is a small package, python/wadband/ (measure.py and spice.py), installed into build/venv from python/pyproject.toml. It reads what ngspice writes (raw files in binary or ASCII, `print` and `wrdata` tables) and returns each figure with its unit: branch gain in dB, F_add from each generator's part of one noise run or from a run with the idle branch's sources silent, the noise factor, a band's gain peak, and the worst of several figures. A missing file, an empty or truncated one, a garbled line, a missing vector, a frequency outside the data or a noise difference below zero raises MeasurementError. Its tests (tests/test_measure.py, tests/test_spice_readers.py) read inputs that tests/cases/make_known_case.py writes from the series-matched stage's equations: gm = 50 mS with Cgs = 300 fF (fT 26.5 GHz, driven at 2.14 GHz) and 150 fF (fT 53 GHz, idle), whose branch gains (21.865 and 20.091 dB) and F_add at 2.14 GHz (0.2212) the test works out itself, plus unequal figures in both orders wherever a worst or a band is picked, and broken inputs that must fail. tests/test_model_fit.py checks the bench's fits on known networks.
 
@@ -195,7 +195,7 @@ make selftest-boundary   # the self-test's pass and fail boundary on the model, 
 
 A single bench at one corner runs with `signoff sim signoff/wadband.toml BENCH --corner tt`. `python3 scripts/results_table.py --label "..." --schematic-run DIR --schematic-label "..."` rewrites the results table above from the last sign-off run and a run on the schematic.
 
-The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog 13, OpenROAD with Yosys and the stock flow in `FLOW_HOME`, GNU make, patch and Python 3 with venv (pytest, numpy and the project's package python/ are installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items and runs `make test`.
+The project needs `signoff`, the machine's sign-off command, which judges every row of `signoff/wadband.toml` against the specification's locked limits in `signoff/wadband.limits.toml`, and the core's own NF row in `signoff/core.toml` against `signoff/core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Magic and Netgen, Icarus Verilog 13, OpenROAD with Yosys and the stock flow in `FLOW_HOME`, GNU make, patch and Python 3 with venv (pytest, numpy, scipy and the project's package python/ are installed into `build/venv`). `.ci/run` installs the Debian packages, prints the open items, runs `make sim` on a clean checkout of its own beside `make test`, and fails if either fails.
 
 ## Run time
 

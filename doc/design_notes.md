@@ -103,6 +103,7 @@ The search then read the second of two compares a setting. Since DEC returns to 
 - **A log sweep read S21 low.** An `ac dec 50` sweep interpolated at a band centre read S21 0.32 dB low, so the model bench uses a linear 10 MHz grid that holds both centres.
 - **The detector staircase did not settle.** Falling levels recover at the slew of the detector's source, and at ss_cold its tail (about 23 ns) missed the 1 percent check in 100 ns. The staircase rises only, with 150 ns a level.
 - **A least-squares fit lost the capacitance.** Fitting X = omega L - 1/(omega C) with columns 1e20 apart dropped C. The columns are scaled to the window's centre.
+- **The model rows read the model where it was fitted.** Each gm and the follower's gain were set exactly at 2.14 and 5.25 GHz, and model_lo and model_hi compared S21 at the same two points, so the rows showed only the load fit's residual (0.18 and 0.08 dB at tt) and no slip could move them. The gains are now fitted by least squares across both bands, and the compiled model is compared with the transistors at every point of both bands (model_band_lo 0.018 dB and model_band_hi 0.071 dB at tt, `signoff sim signoff/wadband.toml model --corner tt`, 2026-12-25). A zero and a pole together in the follower left the fit without a unique answer, and least_squares ran out of evaluations; the follower now takes a zero or a pole, whichever fits better (a pole of 2.7 ps at tt, within 0.003 dB).
 - **The fit failed on the schematic core.** The model bench on the schematic (`--schematic`) stopped at tt and ss_hot with a singular matrix in the Levenberg-Marquardt step, and once that was mended the model refused the fit at tt because r_p, the loss of the 5.25 GHz shunt coil, had drifted to zero (`Parameter r_p is out of bounds`). On the schematic the fit cannot see r_p, so its column of the Jacobian vanishes. The step now scales a zero diagonal entry by a small floor, and each parameter stays within a factor of 1e10 of its start. The model rows then read 0.29 and 0.05 dB at tt on the schematic (`signoff sim signoff/wadband.toml model --corner tt,ff_cold --schematic`, 2026-12-24, commit 91567f8).
 - **A numpy warning became a figure.** signoff reads `name = value` lines from a command bench's standard error too, and a numpy overflow warning was read as a figure named "trial". The fit now rejects non-finite trial steps and silences the warning inside the fit.
 - **Per-device noise needs a summary count.** ngspice's `noise` keeps each generator's contribution only when it is given a points-per-summary argument. With it, the kit's OSDI transistors and rppd resistors each appear, and their sum matches the total output noise within 1e-6. Changing M2's noise with `altermod` was silently ignored, so M2's share of F_add comes from its generators and not from an on and off pair of runs.
