@@ -72,8 +72,9 @@ vclk clk_src 0 pulse(0 {vdd} 25.2n 80p 80p 19.92n 40n)
 * takes DEC 10 ns after a rise, and the tester reads it then too. The idle search
 * reads one compare a setting, from the second rise on, since DEC returns to zero
 * in every reset and the latch keeps 0.02 mV of the decision before (latch_memory).
-* The first step begins at 625 ns, on the clock edge after a latch_clk rise, and
-* the tester raises start
+* The last search read is at rise n_search. VTH moves to the threshold 25 ns after
+* it, one more rise compares against it unread, and the first step begins on the
+* sequencer's clock edge after the rise that follows (625 ns). The tester raises start
 * 33 ns before it, so that the sequencer aligns to that edge. A step takes 320 ns,
 * its dummy compare rises 150 ns in and its judged compares 190, 230 and 270 ns in,
 * done rises 960 ns after the first step, and the next sequence begins 1000 ns
@@ -81,8 +82,9 @@ vclk clk_src 0 pulse(0 {vdd} 25.2n 80p 80p 19.92n 40n)
 let t_latch_first = 15n
 let t_latch = 40n
 let t_read = 10n
+let t_clock = 10n
 let n_search = 13
-let t_first_step = 625n
+let t_first_step = t_latch_first + t_latch*(n_search + 2) + t_clock
 let t_start = 33n
 let t_tone = 60n
 let t_sequence = 1000n
@@ -160,8 +162,7 @@ let gain_min = 0
 * TONE GAINS
 * The tester drives both enables high and clocks the latch itself, as no sequence
 * runs. Trapezoidal steps of 5 ps keep the 5.25 GHz load within 0.05 dB of
-* converged. The window holds exactly 214 and 525 periods of the two tones. The
-* gains are printed with the other figures, once the sequencer has run.
+* converged. The window holds exactly 214 and 525 periods of the two tones.
 if tone_gains gt 0
   alterparam sequencer = 0
   reset
@@ -190,6 +191,9 @@ if tone_gains gt 0
   if gain_hi lt gain_lo
     let gain_min = gain_hi
   end
+  echo "tone_gain_lo_db = $&gain_lo"
+  echo "tone_gain_hi_db = $&gain_hi"
+  echo "tone_gain_min_db = $&gain_min"
   alterparam sequencer = 1
   reset
 end
@@ -321,11 +325,6 @@ end
 * rejects the part there. Every planned step result then counts as wrong.
 if (flip lt 0.41) | (flip gt 0.89)
   echo "calibration failed: DEC never flipped between 0.40 and 0.90 V, so the part is rejected"
-  if tone_gains gt 0
-    echo "tone_gain_lo_db = $&gain_lo"
-    echo "tone_gain_hi_db = $&gain_hi"
-    echo "tone_gain_min_db = $&gain_min"
-  end
   let rejected = 3*n_sequences
   let wrong_compares = 9*n_sequences
   echo "compare_errors = $&wrong_compares"
@@ -507,11 +506,6 @@ end
 if decisions ne planned
   echo "ERROR: expected $&planned decisions, read $&decisions"
   quit 1
-end
-if tone_gains gt 0
-  echo "tone_gain_lo_db = $&gain_lo"
-  echo "tone_gain_hi_db = $&gain_hi"
-  echo "tone_gain_min_db = $&gain_min"
 end
 let margin_mv = 1000*margin_min
 let shift_lo_mv = 1000*shift_lo

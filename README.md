@@ -56,7 +56,7 @@ All from the sign-off run named under Results, on the extracted core, unless ano
 
 The test power is -30 dBm into each driven input. The detector sees 0.61 of the load node through a capacitive divider, and its gate takes 0.6 of its drain, which keeps it in its square law and inside the latch's 0.45 to 0.85 V range at that power at every corner (row test_det_level), and also at the crossing corners (the crossing runs record).
 
-1. The tester finds the idle detector level through the latch: RF off, both bands on, VTH bisected from 0.40 to 0.90 V over 13 short runs until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
+1. The tester finds the idle detector level through the latch: RF off, both bands on, VTH bisected from 0.40 to 0.90 V over 13 settings, one compare each, in one transient, until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
 2. It sets VTH to V_flip - 9.5 mV and holds it there for the whole sequence.
 3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest enable transition of the enable bench (67.8 ns, wake_lo at ss_hot and ss_cold), then makes one dummy compare and three judged compares. The step's result is the majority of the three.
 

@@ -93,7 +93,7 @@ layout/core.py draws the core, and every row of the macro is judged on its extra
 
 The benches with the tester's sources took 464 s (function) and 537 s (function_single) at tt on the same machine shortly before, at a load average near 5, so the two sets do not compare exactly. The single transient is 3.1 us of 20 ps steps, where the search used to take 100 ps Gear steps, and the 100 MHz tester clock adds four breakpoints every 10 ns. We have not measured the share of each.
 
-The search then read the second of two compares a setting. Since DEC returns to zero in every reset and the latch keeps only 0.02 mV of the decision before (latch_memory), it now reads one compare a setting, which shortens the transient from 3.1 to 2.6 us. At tt, four runs side by side at a load average near 4 (`signoff sim ... --corner tt -j 1`, 2026-12-25), the function bench took 461 s against 524 s with two compares and function_single 437 s against 491 s; V_flip stayed at 0.63764 V, the smallest margin moved from 9.504 to 9.502 mV (function) and from 9.418 to 9.416 mV (function_single), and both planted self-test faults still failed the row (latch_no_regeneration 6 wrong step results, lo_degeneration_tenfold 1, on patched copies).
+The search then read the second of two compares a setting. Since DEC returns to zero in every reset and the latch keeps only 0.02 mV of the decision before (latch_memory), it now reads one compare a setting, which shortens the transient from 3.1 to 2.6 us. At tt, four runs side by side at a load average near 4 (`signoff sim ... --corner tt -j 1`, 2026-12-25, on the working tree that was committed as 4b8d471), the function bench took 461 s against 524 s with two compares and function_single 437 s against 491 s; V_flip stayed at 0.63764 V, the smallest margin moved from 9.504 to 9.502 mV (function) and from 9.418 to 9.416 mV (function_single), and both planted self-test faults still failed the row (latch_no_regeneration 6 wrong step results, lo_degeneration_tenfold 1, on patched copies).
 
 - **The gain fault's reruns ran one after another.** signoff gives each planted fault cores divided by the number of faults for its reruns. With the fifth fault (hi_gate_coil_tenfold) and -j 8 that share fell from two cores to one, and `lo_degeneration_tenfold` ran its four function runs back to back: the fault phase took 1258 s in CI of commit 396c16c and 1367 s in CI of commit 69f73c4, against 481 s in the last run with four faults. `make signoff` now passes -j 20, four cores a fault, so the four runs go at once; ngspice runs have one thread each, and the spec phase's runs share the eight cores.
 
