@@ -93,18 +93,18 @@ model/wadband.va (module `wadband_model`, the macro's pins less VTH, CLK and DEC
 - noise at 2.14 GHz as white noise in series with RFIN_LO, f_own (F - 1 with the 5.25 GHz band off) plus f_add while EN_HI is high, in units of 4 k T0 Rs;
 - the detector as det = v_idle - k_det m / sqrt(1 + m / m_sat), where m is the load voltage's mean square through a first-order filter of tau_det, with a soft floor at VSS.
 
-`make model` builds it with OpenVAF into build/model/wadband.osdi, and CI builds it before `signoff run`. The `model` bench (benches/model.py, a command bench whose cells are core, buffer and detector) fits it at each corner, on the extracted core: the LNA with the buffer and detector in AC (each input, the load node and the output impedance from 0.5 to 10 GHz on a 10 MHz grid), .noise at 2.14 GHz (concurrent, with the idle branch's passives silent, and with the 5.25 GHz band off), and the detector block alone with a rising staircase of tones. It fits the input networks, the load and the output by least squares (scipy's least_squares), then the follower's gain and each gm by least squares across 2110 to 2170 MHz and 5150 to 5350 MHz, and takes F_add and the detector law from the measurement package. It then simulates the model with .sp at every 10 MHz point of both bands and with .noise in the same bench, and prints s21_err_lo_db and s21_err_hi_db at the centres (rows model_lo and model_hi), model_band_lo_db and model_band_hi_db, the worst S21 difference across each band, concurrent (the project's rows model_band_lo and model_band_hi, at most 1 dB), model_equations_db (the compiled model against its fitted equations), the fitted gains, F_add, the detector law and each fit's error. The planted fault `model_load_loss_slip` (the first load branch's loss divided by r_2 in place of r_1 in model/wadband.va) must fail model_band_lo. The project's row fadd_lo holds F_add over the selectable F to 0.259, the most that the 1 dB penalty allows, and the planted fault `hi_gate_coil_tenfold` (Lg2 of 30 nH in place of 3 nH) must fail it. With the gains fitted across each band, the model bench at tt gave 0.018 dB across the 2.14 GHz band and 0.071 dB across the 5.25 GHz band (`signoff sim signoff/wadband.toml model --corner tt`, 2026-12-25), and the slip 4.19 dB. With the gains fitted at the centres, in the CI run named under Results, the model's S21 lay within 0.19 dB of the transistors' at 2.14 GHz and within 0.10 dB at 5.25 GHz at every corner, F_add over the selectable F was 0.049 to 0.066, and the fault took it to 0.91 to 1.12.
+`make model` builds it with OpenVAF into build/model/wadband.osdi, and CI builds it before `signoff run`. The `model` bench (benches/model.py, a command bench whose cells are core, buffer and detector) fits it at each corner, on the extracted core: the LNA with the buffer and detector in AC (each input, the load node and the output impedance from 0.5 to 10 GHz on a 10 MHz grid), .noise at 2.14 GHz (concurrent, with the idle branch's passives silent, and with the 5.25 GHz band off), and the detector block alone with a rising staircase of tones. It fits the input networks, the load and the output by least squares (scipy's least_squares), then the follower's gain and each gm by least squares across 2110 to 2170 MHz and 5150 to 5350 MHz, and takes F_add and the detector law from the measurement package. It then simulates the model with .sp at every 10 MHz point of both bands and with .noise in the same bench, and prints s21_err_lo_db and s21_err_hi_db at the centres (rows model_lo and model_hi), model_band_lo_db and model_band_hi_db, the worst S21 difference across each band, concurrent (the project's rows model_band_lo and model_band_hi, at most 1 dB), model_equations_db (the compiled model against its fitted equations), the fitted gains, F_add, the detector law and each fit's error. The planted fault `model_load_loss_slip` (the first load branch's loss divided by r_2 in place of r_1 in model/wadband.va) must fail model_band_lo. The project's row fadd_lo holds F_add over the selectable F to 0.259, the most that the 1 dB penalty allows, and the planted fault `hi_gate_coil_tenfold` (Lg2 of 30 nH in place of 3 nH) must fail it. In the CI run named under Results, the model's S21 lay within 0.027 dB of the transistors' across the 2.14 GHz band and within 0.071 dB across the 5.25 GHz band at every corner (within 0.002 dB at the two centres), F_add over the selectable F was 0.049 to 0.066, the slip took model_band_lo to 3.24 to 4.61 dB, and hi_gate_coil_tenfold took fadd_lo to 0.91 to 1.12. With the gains fitted at the centres alone (CI of commit 4b8d471), the centre rows read up to 0.19 dB at 2.14 GHz and 0.10 dB at 5.25 GHz.
 
 The measurement is a small package, python/wadband/ (measure.py and spice.py), installed into build/venv from python/pyproject.toml. It reads what ngspice writes (raw files in binary or ASCII, `print` and `wrdata` tables) and returns each figure with its unit: branch gain in dB, F_add from each generator's part of one noise run or from a run with the idle branch's sources silent, the noise factor, a band's gain peak, and the worst of several figures. A missing file, an empty or truncated one, a garbled line, a missing vector, a frequency outside the data or a noise difference below zero raises MeasurementError. Its tests (tests/test_measure.py, tests/test_spice_readers.py) read inputs that tests/cases/make_known_case.py writes from the series-matched stage's equations: gm = 50 mS with Cgs = 300 fF (fT 26.5 GHz, driven at 2.14 GHz) and 150 fF (fT 53 GHz, idle), whose branch gains (21.865 and 20.091 dB) and F_add at 2.14 GHz (0.2212) the test works out itself, plus unequal figures in both orders wherever a worst or a band is picked, and broken inputs that must fail. tests/test_model_fit.py checks the bench's fits on known networks.
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 4b8d471 with an empty HOME (2026-12-25, verdict SIGNOFF PASS), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
+Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit dbc8959 with an empty HOME (2026-12-25, verdict SIGNOFF PASS), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every row is met at every corner, and the sequencer's rows too: the logic bench found no failure in 1747 checks and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.05 mV (ss_hot, the 2.14 GHz tone alone). The seven planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), and `majority_of_two` by logic (6 failed checks).
+On the extracted core every row is met at every corner, and the sequencer's rows too: the logic bench found no failure in 1747 checks and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.05 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of CI on a clean clone of commit 4b8d471 (2026-12-25).
+Figures from the sign-off run of CI on a clean clone of commit dbc8959 (2026-12-25).
 
 | Row | Limit | tt | Worst | Where | Met |
 |---|---|---|---|---|---|
@@ -123,8 +123,8 @@ Figures from the sign-off run of CI on a clean clone of commit 4b8d471 (2026-12-
 | wrong latch decisions over the low, high and both steps, with and without RF (selftest) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
 | least mu factor from 0.1 to 20 GHz, each input to RFOUT (stability) | 1  min | 1.024 | 1.018 | ff_cold | yes |
 | from VDD at 90 percent until the core draws half its typical current (startup) | 2 us max | 0 us | 0.05664 us | ss_cold | yes |
-| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | 0.1838 dB | 0.1838 dB | tt | yes |
-| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | 0.07819 dB | 0.09243 dB | ff_cold | yes |
+| model against transistors, S21 at 2.14 GHz, concurrent (model_lo) | 1 dB max | 0.001159 dB | 0.001975 dB | ss_cold | yes |
+| model against transistors, S21 at 5.25 GHz, concurrent (model_hi) | 1 dB max | 5.347e-05 dB | 0.0002705 dB | ff_cold | yes |
 | self-checking sequencer testbench around the model (logic) | 0 checks max | 0 checks | 0 checks | tt | yes |
 | outputs unknown after reset, in Icarus (reset) | 0 outputs max | 0 outputs | 0 outputs | tt | yes |
 | routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | 0 violations | 0 violations | tt | yes |
@@ -166,6 +166,8 @@ Figures from the sign-off run of CI on a clean clone of commit 4b8d471 (2026-12-
 | latch switching point minus VTH at 0.6 V, with mismatch, which the tester's calibration through the latch takes up (latch_offset) | 25 mV max | not run at tt | 10.22 mV | tt, 3sigma of 8 samples | yes |
 | switching point after a forced low decision minus that after a forced high one, with mismatch, which the calibration cannot cancel (latch_memory) | 2 mV max | 0 to 0.01953 mV | 0.01953 mV | tt sample 3 | yes |
 | F_add at 2.14 GHz over the selectable F, both from .noise on the fitted blocks; 0.259 is 10^(1/10) - 1, the most that the 1 dB penalty limit of the specification allows (fadd_lo) | 0.259  max | 0.05711 | 0.06559 | ss_hot | yes |
+| model against transistors, worst S21 difference from 2110 to 2170 MHz, concurrent (model_band_lo) | 1 dB max | 0.01824 dB | 0.02667 dB | ff_cold | yes |
+| model against transistors, worst S21 difference from 5150 to 5350 MHz, concurrent (model_band_hi) | 1 dB max | 0.07055 dB | 0.07111 dB | ff_cold | yes |
 <!-- end of results table -->
 The coils and load capacitors were centred on the extraction of the drawn core, whose wiring adds more capacitance than the schematic's estimates, so on the schematic the input matches are weaker (S11 -9.3 dB at 2.14 GHz and -9.8 dB at 5.25 GHz at worst) than on the extracted core (-12.3 and -11.6 dB at worst; design notes, section Drawn core).
 
@@ -199,7 +201,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-CI on a clean clone of commit 4b8d471 with an empty HOME (2026-12-25, 04:37 to 05:27, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 49.9 minutes: 2328 s for the macro's rows and 624 s for its seven planted faults. That is over the 30 minutes that CI is meant to stay under. The same CI on commit 9c7d6c7 took 73.9 minutes (3581 s and 787 s) on the same host, which then ran about twice as slow as on earlier days (the model bench at tt alone 21.5 s against 11.5 s on the day of commit c14bdbe and 15.6 s in CI of commit d59581c, 27.2 minutes then). Since then the threshold search reads one compare a setting, which cut the self-test transient from 3.1 to 2.6 us, and the sequencer runs in Icarus inside it. `make signoff` passes -j 28, four cores for each of the seven faults, so the spec phase runs about three ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. The detector's 32 mismatch runs, the two self-test benches and the enable bench take most of the time. In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 28 s in its checks.
+CI on a clean clone of commit dbc8959 with an empty HOME (2026-12-25, 09:57 to 10:56, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 58.3 minutes: 2701 s for the macro's rows and 721 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. That is over the 30 minutes that CI is meant to stay under. The CI of commit 4b8d471, with seven faults and no `make sim` step, took 49.9 minutes (2328 s and 624 s) on the same host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 42 s in its checks.
 
 ## Open items
 

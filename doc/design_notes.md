@@ -96,6 +96,7 @@ The benches with the tester's sources took 464 s (function) and 537 s (function_
 The search then read the second of two compares a setting. Since DEC returns to zero in every reset and the latch keeps only 0.02 mV of the decision before (latch_memory), it now reads one compare a setting, which shortens the transient from 3.1 to 2.6 us. At tt, four runs side by side at a load average near 4 (`signoff sim ... --corner tt -j 1`, 2026-12-25, on the working tree that was committed as 4b8d471), the function bench took 461 s against 524 s with two compares and function_single 437 s against 491 s; V_flip stayed at 0.63764 V, the smallest margin moved from 9.504 to 9.502 mV (function) and from 9.418 to 9.416 mV (function_single), and both planted self-test faults still failed the row (latch_no_regeneration 6 wrong step results, lo_degeneration_tenfold 1, on patched copies).
 
 - **The gain fault's reruns ran one after another.** signoff gives each planted fault cores divided by the number of faults for its reruns. With the fifth fault (hi_gate_coil_tenfold) and -j 8 that share fell from two cores to one, and `lo_degeneration_tenfold` ran its four function runs back to back: the fault phase took 1258 s in CI of commit 396c16c and 1367 s in CI of commit 69f73c4, against 481 s in the last run with four faults. `make signoff` now passes -j 20, four cores a fault, so the four runs go at once; ngspice runs have one thread each, and the spec phase's runs share the eight cores.
+- **A looser step limit moved the self-test's calibration.** The transient benches take at most 20 ps a step even where no tone runs (the threshold search, and the RF-off sequence of the function bench, 1.6 of its 2.6 us), so a step limit set by the truncation error alone could shorten CI. On copies of the function bench's deck at tt (extracted core, 2026-12-25, the benches and netlist of commit 286bce2), a limit of 60 ps took 526 s and 100 ps 498 s, side by side with two other runs, against 674 s at 20 ps beside seven other runs (so the times do not compare exactly), but V_flip moved from 0.63764 V to 0.63917 V and 0.63825 V, and the shift with both tones from 41.31 to 40.07 mV: the latch's regeneration and the tones are then sampled by the error control, and the calibration moves by up to 1.5 mV. On the det bench at tt, 100 ps took 128 s against 160 s and moved the 2.14 GHz step from 117.8 to 120.1 mV and the 5.25 GHz step from 130.6 to 126.8 mV. The benches keep 20 ps.
 
 ## Model and measurement
 
