@@ -12,7 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 DESIGN = Path("ihp-sg13g2") / "selftest" / "base"
 NUM_CORES = 2
-TIMEOUT_S = 840
+# In CI the flow shares the eight cores with about 32 ngspice runs of the spec phase. Beside
+# seven runs it took 170 s, and under the spec phase it was still routing after 840 s (CI of
+# commit 717f496). Like the long benches, it is allowed 45 minutes.
+TIMEOUT_S = 2700
 
 
 def fail(message):

@@ -23,6 +23,7 @@ Short notes on what failed during design, why, and what we changed. Figures come
 - **Echo of an indexed vector.** `echo "$&p[2]"` printed the whole vector in the iip3 bench. Each element is copied into a scalar with `let` before it is printed.
 - **Start-up crossing missed.** At ss_cold with best-case passives the core already drew 3.152 mA when the supply reached 90 percent, just under half of its final 6.32 mA, and `meas when ... rise=1 td=t90` found no crossing, because the crossing lay inside the step that holds t90. The bench now searches the samples after t90 for the first one at half current or more and interpolates in the step before it (0.37 ns there, `signoff sim crossings/crossings.toml startup --corner ss_cold_bcs`).
 - **Noise source temperature.** ngspice 45 takes a resistor's instance `temp` as an offset of 27 C in `.noise`, so `temp=16.85` put the sources at 317 K. The noise benches give `temp=-10.15` and check the source at 290 K in every run from a calibration resistor, and stop with an error if it is off by more than 0.5 K.
+- **The stock flow ran out of time in CI.** The flow bench gave the sequencer's flow 840 s. In the CI of commit 717f496 it started 15 minutes into the spec phase, beside about 32 ngspice runs on eight cores, and was still in detailed routing when the time ran out, so the rows routed and slack had no value; the CI of commit dbc8959 had passed with the same flow. Beside seven ngspice runs it took 170 s (244 s of CPU, `python3 flow/run.py`, 2026-12-25). It is now allowed 45 minutes, as the long benches are.
 
 ## Low-noise input
 
