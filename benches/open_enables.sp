@@ -10,7 +10,8 @@ rload rfout 0 50
 cdec dec 0 10f
 
 * ENABLES, CLOCK AND THRESHOLD
-* An open pin is a 1 Tohm tie, which leaves the weak pull-down in charge.
+* An open pin is a 1 Tohm tie, which leaves the weak pull-down in charge. CLK is
+* held low, as the sequencer holds latch_clk outside a test and the threshold search.
 ven en_src 0 dc {vdd}
 ren_lo en_src en_lo 50
 ren_hi en_src en_hi 50

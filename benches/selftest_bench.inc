@@ -35,8 +35,9 @@ rclk clk_src clk 50
 
 * SEQUENCER
 * rtl/selftest.sv runs in Icarus through d_cosim (make cosim builds the image). The
-* tester clocks it at 100 MHz, releases its reset at 2 ns and holds both user
-* enables high. Its enables and latch clock reach the macro through 80 ps bridges
+* tester clocks it at 100 MHz, releases its reset at 2 ns, holds both user enables
+* high and holds cal high through its threshold search, which is the only time
+* the latch clock runs outside a test. Its enables and latch clock reach the macro through 80 ps bridges
 * and 50 ohm, and result and done come back to the tester on their own nodes.
 * d_cosim holds its outputs at 0 through the operating point, so the wrapper
 * inverts the enables and their bridges invert them back, which starts the run
@@ -44,10 +45,11 @@ rclk clk_src clk 50
 vtester_clk tester_clk 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
 vtester_rst tester_rst 0 pwl(0 0 2n 0 2.08n {vdd})
 vtester_start tester_start 0 pwl(0 0 1 0)
+vtester_cal tester_cal 0 pwl(0 {vdd} 1 {vdd})
 vtester_user tester_user 0 {vdd}
-asequencer_in [tester_clk tester_rst tester_start tester_user tester_user dec]
-+ [seq_clk seq_rst_n seq_start seq_user_en_lo seq_user_en_hi seq_dec] sequencer_input
-asequencer [seq_clk seq_rst_n seq_start seq_user_en_lo seq_user_en_hi seq_dec]
+asequencer_in [tester_clk tester_rst tester_start tester_cal tester_user tester_user dec]
++ [seq_clk seq_rst_n seq_start seq_cal seq_user_en_lo seq_user_en_hi seq_dec] sequencer_input
+asequencer [seq_clk seq_rst_n seq_start seq_cal seq_user_en_lo seq_user_en_hi seq_dec]
 + [seq_en_lo_n seq_en_hi_n seq_latch_clk seq_result2 seq_result1 seq_result0 seq_done] selftest
 asequencer_en [seq_en_lo_n seq_en_hi_n] [en_lo_src en_hi_src] sequencer_output_inverted
 asequencer_clk [seq_latch_clk] [clk_src] sequencer_output
@@ -68,18 +70,21 @@ vclk clk_src 0 pulse(0 {vdd} 25.2n 80p 80p 19.92n 40n)
 
 .control
 * TIMING
-* After reset, latch_clk first rises at 15 ns and then every 40 ns. The sequencer
-* takes DEC 10 ns after a rise, and the tester reads it then too. The idle search
-* reads one compare a setting, from the second rise on, since DEC returns to zero
-* in every reset and the latch keeps 0.02 mV of the decision before (latch_memory).
-* The last search read is at rise n_search. VTH moves to the threshold 25 ns after
-* it, one more rise compares against it unread, and the first step begins on the
-* sequencer's clock edge after the rise that follows (625 ns). The tester raises start
-* 33 ns before it, so that the sequencer aligns to that edge. A step takes 320 ns,
+* cal passes two flip-flops, so after reset latch_clk first rises at 55 ns and
+* then every 40 ns. The sequencer takes DEC 10 ns after a rise, and the tester
+* reads it then too. The idle search reads one compare a setting, from the second
+* rise on, since DEC returns to zero in every reset and the latch keeps 0.02 mV of
+* the decision before (latch_memory). The last search read is at rise n_search.
+* VTH moves to the threshold 25 ns after it, one more rise compares against it
+* unread, and the first step begins one clock cycle after the latch clock's next
+* slot. The tester raises start 33 ns before that edge, so that the sequencer
+* aligns to it, and drops cal at the same time. No test runs and cal is low at
+* the slot 10 ns before each sequence's first step, so CLK must stay low there,
+* which the runs check. A step takes 320 ns,
 * its dummy compare rises 150 ns in and its judged compares 190, 230 and 270 ns in,
 * done rises 960 ns after the first step, and the next sequence begins 1000 ns
 * after the last. The runs check these times on the pins and stop if they differ.
-let t_latch_first = 15n
+let t_latch_first = 55n
 let t_latch = 40n
 let t_read = 10n
 let t_clock = 10n
@@ -200,7 +205,8 @@ end
 
 * TESTER PROGRAM
 * RF is off through the idle search. The tones of each sequence start 60 ns before
-* its first step, and a start pulse of 20 ns precedes each sequence.
+* its first step, and a start pulse of 20 ns precedes each sequence. cal falls as
+* the first start pulse rises.
 let start_pwl = vector(8*n_sequences + 4)*0
 let env_lo_pwl = vector(4*n_sequences + 4)*0
 let env_hi_pwl = vector(4*n_sequences + 4)*0
@@ -233,6 +239,9 @@ let env_hi_pwl[4*n_sequences + 2] = 1
 let env_lo_pwl[4*n_sequences + 3] = seq_lo[n_sequences - 1]*a_test
 let env_hi_pwl[4*n_sequences + 3] = seq_hi[n_sequences - 1]*a_test
 alter @vtester_start[pwl] = start_pwl
+let t = t_first_step - t_start
+let t_change = t + 80p
+alter @vtester_cal[pwl] = [ 0 $&vdd_level $&t $&vdd_level $&t_change 0 ]
 alter @venv_lo[pwl] = env_lo_pwl
 alter @venv_hi[pwl] = env_hi_pwl
 let t_stop = t_first_step + t_sequence*(n_sequences - 1) + t_done + 20n
@@ -381,6 +390,15 @@ while q lt n_sequences
       let j = j + 1
     end
     let s = s + 1
+  end
+
+  * LATCH CLOCK STOPPED
+  let t_find = t_first_step + t_sequence*q - 30n
+  let t_rise = -1
+  meas tran t_rise when v(clk)=$&half rise=1 td=$&t_find
+  if (t_rise gt 0) & (t_rise lt t_find + 55n)
+    echo "ERROR: latch_clk rose at $&t_rise s with no test running and cal low"
+    quit 1
   end
   let q = q + 1
 end

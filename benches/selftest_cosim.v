@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module selftest_cosim (
-    input  wire [5:0] pins_in,   // clk, rst_n, start, user_en_lo, user_en_hi, dec from bit 5 down
+    input  wire [6:0] pins_in,   // clk, rst_n, start, cal, user_en_lo, user_en_hi, dec from bit 6 down
     output wire [6:0] pins_out   // en_lo low, en_hi low, latch_clk, result[2:0], done from bit 6 down
 );
 
@@ -13,9 +13,10 @@ module selftest_cosim (
     wire       done;
 
     selftest sequencer (
-        .clk(pins_in[5]),
-        .rst_n(pins_in[4]),
-        .start(pins_in[3]),
+        .clk(pins_in[6]),
+        .rst_n(pins_in[5]),
+        .start(pins_in[4]),
+        .cal(pins_in[3]),
         .user_en_lo(pins_in[2]),
         .user_en_hi(pins_in[1]),
         .dec(pins_in[0]),

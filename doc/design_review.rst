@@ -80,8 +80,8 @@ The plan was reviewed before design work by reading it against the specification
    * - R3
      - A self-test at -30 dBm shifts the detector by only a few millivolts, about 1.7 mV of margin each side at ss_hot against a 3 mV latch offset sigma.
      - serious
-     - The self-test power is -20 dBm per driven input. The tone-gain part of the function bench stays at -30 dBm. In this design the -30 dBm shift is larger than the square law gives, 38 to 50 mV at tt (``det`` at -30 dBm against the idle level of ``function``), and the -30 to -20 dBm step of 172 mV or more at tt (106 mV at ss_hot) leaves far more margin.
-     - ``function`` (``selftest`` row).
+     - The self-test power was first raised to -20 dBm per driven input. That took the detector out of its square law and under the latch's range (finding 15), so the test power is -30 dBm again, with the detector coupled through a divider, and the threshold follows the limit-shift rows (finding 14). See row 27.
+     - ``function`` and ``function_single`` (``selftest`` and ``selftest_single``), ``large_signal`` (``test_det_level``, ``limit_shift_lo``, ``limit_shift_hi``).
    * - 12
      - With 1 nH and 0.1 to 0.2 ohm in series with VDD, mu fell to -0.28 to -0.31 at 6.5 to 6.8 GHz (tt, ff_cold) and a 0.2 pC kick on RFOUT grew from 156 to 358 mV pp within 30 ns at ff_cold. M3's gate, the load and the follower all returned to the VDD pin with no bypass, and the stability row met only because every bench fed VDD from an ideal source.
      - serious
@@ -157,3 +157,43 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - Both measures are preset to a value that no tone gives before each run and checked after it, and the run must reach its final time.
      - ``compress`` at every corner (``compress_lo`` and ``compress_hi``).
+   * - 27
+     - Row R3 still gave the self-test power as -20 dBm per driven input, while the design tests at -30 dBm.
+     - minor
+     - Row R3 corrected.
+     - This table.
+   * - 28
+     - The sequencer clocked the latch at clk/4 whenever it was out of reset, so a macro left in standby was clocked at 25 MHz with both bands off and drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives, against the standby row's 10 uA. ``open_enables`` held CLK at 0 and never saw that state.
+     - serious
+     - latch_clk runs only during a test and while the tester holds the sequencer's new input cal high for its threshold search, and is held low otherwise. A pulse is begun only on its slot and always completed. The function benches hold cal high through the search and drop it with the start pulse.
+     - ``logic`` (latch_clk low for 1 us after reset with no test and cal low, on every slot while cal is high, stopped once cal falls, and rising only in a test or on request), ``open_enables`` at every corner (``standby``, whose CLK at 0 is the state that the idle sequencer leaves), and ``function`` and ``function_single``, which check that CLK stays low at the slot before each sequence.
+   * - 29
+     - Each gm was fitted to the transistors' S21 on the same 7 and 21 grid points that ``model_band_lo`` and ``model_band_hi`` compare, so an error in the follower's or the load's fit was absorbed into gm. Doubling the follower's fitted gain left both band rows as they were while gm_lo halved, and the model's load node sat 6 dB low.
+     - serious
+     - Not yet made. Each gm is to be fitted from the load node, the follower from RFOUT over the load node, and S21 compared at points that no fit used, with a planted slip in the follower's fit.
+     - None yet.
+   * - 30
+     - Sign-off needs about 330 CPU minutes on the landing host, so CI cannot end within 30 minutes there. The detector's mismatch samples, the two function benches, the long transients and the self-test faults' reruns take most of it.
+     - serious
+     - Not yet made. Each bench is to get a CPU budget at tt, with the detector bench first, the self-test faults aimed at a short bench and -j chosen by measuring both phases.
+     - None yet. CI's wall time is recorded in the README with its run.
+   * - 31
+     - The sequencer never checks that DEC returned to zero before a judged compare, so a DEC stuck high reads 111.
+     - minor
+     - Not yet made. DEC is to be read once in the precharge before each judged compare, and a high fails the step.
+     - None yet. ``logic`` still expects 111 for DEC stuck high.
+   * - 32
+     - The LO step after HI alone (EN_LO rising as EN_HI falls) and after BOTH (EN_HI falling under a running LO band) are not cases of the enable bench, so SETTLE has no figure for them.
+     - minor
+     - Not yet made. Both transitions are to be enable rows at every corner.
+     - None yet.
+   * - 33
+     - The latch's clock-to-DEC delay, which the sequencer's read 10 ns after each rise relies on, is printed but not judged.
+     - minor
+     - Not yet made. A row on the delay at 2 mV of overdrive, at most 5 ns, at every corner.
+     - None yet.
+   * - 34
+     - The detector reads the load node ahead of the follower, so a fault in the follower or the output DC block lowers S21 without a self-test fail.
+     - minor
+     - The datasheet is to state what the screen covers and give each self-test step's supply current as the tester's second screen.
+     - None yet. The datasheet is not written (its row in signoff/pending).

@@ -8,6 +8,7 @@ module selftest #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       cal,        // tester asks for the latch clock, for its threshold search
     input  logic       user_en_lo,
     input  logic       user_en_hi,
     input  logic       dec,
@@ -44,17 +45,23 @@ module selftest #(
     logic                  start_meta;
     logic                  start_sync;
     logic                  start_last;
+    logic                  cal_meta;
+    logic                  cal_sync;
     logic                  judge;
     logic                  majority;
 
     // LATCH CLOCK
-    // It runs at clk/4 whenever the sequencer is out of reset, so the tester
-    // can also clock the latch for its threshold search outside a test.
+    // phase runs freely and latch_clk follows phase[1], but only while a test runs
+    // or the tester asks through cal, since a clocked latch draws 5 to 13 uA in
+    // standby. A pulse is only begun on the edge where phase becomes 2, and then
+    // always completed, so gating never makes a runt.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) phase <= 2'd0;
         else        phase <= phase + 2'd1;
 
-    assign latch_clk = phase[1];
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) latch_clk <= 1'b0;
+        else        latch_clk <= (phase == 2'd1 && (busy || cal_sync)) || (phase == 2'd2 && latch_clk);
 
     // SYNCHRONISERS
     always_ff @(posedge clk or negedge rst_n)
@@ -64,12 +71,16 @@ module selftest #(
             start_meta <= 1'b0;
             start_sync <= 1'b0;
             start_last <= 1'b0;
+            cal_meta   <= 1'b0;
+            cal_sync   <= 1'b0;
         end else begin
             dec_meta   <= dec;
             dec_sync   <= dec_meta;
             start_meta <= start;
             start_sync <= start_meta;
             start_last <= start_sync;
+            cal_meta   <= cal;
+            cal_sync   <= cal_meta;
         end
 
     // DECISIONS

@@ -7,6 +7,7 @@ module selftest_reset_tb;
     logic       clk_enable = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
+    logic       cal = 1'b0;
     logic       user_en_lo = 1'b1;
     logic       user_en_hi = 1'b0;
     logic       dec = 1'bx;  // the latch powers up in either state
@@ -51,12 +52,18 @@ module selftest_reset_tb;
             sample("reset, clock running");
         end
 
-        // released and idle, DEC unknown
+        // released and idle, DEC unknown, the latch clock asked for and then not
         rst_n = 1'b1;
         repeat (200) begin
             @(negedge clk);
             sample("after reset");
         end
+        cal = 1'b1;
+        repeat (100) begin
+            @(negedge clk);
+            sample("after reset, cal high");
+        end
+        cal = 1'b0;
         user_en_lo = 1'b0;
         user_en_hi = 1'b1;
         #1 sample("after reset, enables changed");

@@ -6,10 +6,12 @@ module selftest_tb;
     localparam real PERIOD = 10.0;
     localparam real LATCH_PERIOD = 40.0;
     localparam real RETURN_DELAY = 0.3;  // latch_clk fall to DEC fall
+    localparam real CAL_RELEASE = 3 * PERIOD;  // cal fall to the last latch_clk rise it may still allow
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
+    logic       cal = 1'b0;
     logic       user_en_lo = 1'b0;
     logic       user_en_hi = 1'b0;
     logic       dec;
@@ -51,13 +53,30 @@ module selftest_tb;
     endtask
 
     // LATCH CLOCK
-    real rise_time = -1.0;
-    real first_rise = -1.0;
+    // phase counts from the first clk edge after reset, so latch_clk may only rise
+    // one cycle after it and every 40 ns from there (its slots), and only while a
+    // test runs or while cal asks for it.
+    real    first_slot = -1.0;
+    real    rise_time = -1.0;
+    real    cal_fall = -1.0e9;
+    logic   test_active = 1'b0;
+    integer latch_rises = 0;
+
+    always @(posedge clk)
+        if (rst_n === 1'b1 && first_slot < 0.0) first_slot = $realtime + PERIOD;
+
+    always @(negedge cal) cal_fall = $realtime;
+    always @(posedge start) test_active = 1'b1;
+    always @(posedge done or negedge rst_n) test_active = 1'b0;
 
     always @(posedge latch_clk) begin
-        if (rise_time >= 0.0)
-            check($realtime - rise_time == LATCH_PERIOD, $sformatf("latch_clk period %0.1f ns", $realtime - rise_time));
-        if (first_rise < 0.0) first_rise = $realtime;
+        real offset;
+        offset = $realtime - first_slot;
+        check(first_slot >= 0.0 && offset - LATCH_PERIOD * $floor(offset / LATCH_PERIOD) == 0.0,
+              $sformatf("latch_clk rise %0.1f ns after its first slot", offset));
+        check(test_active || cal || $realtime - cal_fall <= CAL_RELEASE,
+              "latch_clk rises only in a test or while cal is high");
+        latch_rises = latch_rises + 1;
         rise_time = $realtime;
     end
 
@@ -67,7 +86,7 @@ module selftest_tb;
 
     always @(negedge rst_n) begin
         rise_time = -1.0;
-        first_rise = -1.0;
+        first_slot = -1.0;
     end
 
     // MACRO MODEL
@@ -188,13 +207,13 @@ module selftest_tb;
     // TESTER
     // start rises 3 ns after a clk edge. The first step begins on the first edge that is
     // at least three cycles after the one that samples start and one cycle after a
-    // latch_clk rise.
+    // latch_clk slot.
     task automatic begin_test(output real first_entry);
         real candidate;
         @(posedge clk);
         #3 start = 1'b1;
         candidate = $realtime - 3.0 + 4 * PERIOD;
-        while (candidate - PERIOD - first_rise - LATCH_PERIOD * $floor((candidate - PERIOD - first_rise) / LATCH_PERIOD) != 0.0)
+        while (candidate - PERIOD - first_slot - LATCH_PERIOD * $floor((candidate - PERIOD - first_slot) / LATCH_PERIOD) != 0.0)
             candidate = candidate + PERIOD;
         first_entry = candidate;
     endtask
@@ -284,6 +303,8 @@ module selftest_tb;
     end
 
     // SEQUENCES
+    integer rises;
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
@@ -293,9 +314,22 @@ module selftest_tb;
         check_pass_through("in reset");
         check(latch_clk === 1'b0 && done === 1'b0 && result === 3'b000, "outputs in reset");
         #40 rst_n = 1'b1;
-        #100;
-        check(first_rise > 0.0, "latch_clk runs after reset");
+        #1000;
+        check(latch_rises == 0 && latch_clk === 1'b0, "latch_clk low after reset with no test and no request");
         check_pass_through("idle");
+
+        // the tester's threshold search asks for the latch clock, 20 slots and then none
+        @(posedge clk);
+        #3 cal = 1'b1;
+        rises = latch_rises;
+        #(20 * LATCH_PERIOD);
+        check(latch_rises - rises >= 19 && latch_rises - rises <= 20,
+              $sformatf("latch_clk rose %0d times in 20 slots with cal high", latch_rises - rises));
+        cal = 1'b0;
+        #(CAL_RELEASE);
+        rises = latch_rises;
+        #1000;
+        check(latch_rises == rises && latch_clk === 1'b0, "latch_clk stops once cal falls");
 
         // good part
         set_part(GOOD, GOOD, 1'b0, 1'b0);

@@ -56,7 +56,7 @@ All from the sign-off run named under Results, on the extracted core, unless ano
 
 The test power is -30 dBm into each driven input. The detector sees 0.61 of the load node through a capacitive divider, and its gate takes 0.6 of its drain, which keeps it in its square law and inside the latch's 0.45 to 0.85 V range at that power at every corner (row test_det_level), and also at the crossing corners (the crossing runs record).
 
-1. The tester finds the idle detector level through the latch: RF off, both bands on, VTH bisected from 0.40 to 0.90 V over 13 settings, one compare each, in one transient, until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
+1. The tester finds the idle detector level through the latch: RF off, both bands on, the latch clock asked of the sequencer through cal, VTH bisected from 0.40 to 0.90 V over 13 settings, one compare each, in one transient, until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
 2. It sets VTH to V_flip - 9.5 mV and holds it there for the whole sequence.
 3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest enable transition of the enable bench (67.8 ns, wake_lo at ss_hot and ss_cold), then makes one dummy compare and three judged compares. The step's result is the majority of the three.
 
@@ -68,21 +68,22 @@ The function bench runs the sequence with RF off and with both tones, and functi
 
 ## Self-test sequencer
 
-rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test on the next latch_clk rise. Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too.
+rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test on the next latch_clk rise. Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too. The latch clock runs only during a test and while the tester holds cal high for its threshold search. Otherwise latch_clk is held low, because a latch clocked at 25 MHz with both bands off drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives in the design review's run (finding 28), over the standby row's 10 uA. A latch_clk pulse is begun only on its slot and is always completed, so starting and stopping the clock makes no runt pulse.
 
 | Pin | Direction | Use |
 |---|---|---|
 | clk | in | 100 MHz |
 | rst_n | in | asynchronous reset, active low |
 | start | in | a rising edge starts a test |
+| cal | in | high while the tester's threshold search needs the latch clock, through two flip-flops |
 | user_en_lo, user_en_hi | in | the user's enables, passed to en_lo and en_hi outside a test |
 | dec | in | the macro's DEC |
 | en_lo, en_hi | out | to EN_LO and EN_HI |
-| latch_clk | out | to CLK, clk/4 (25 MHz), running whenever rst_n is high, so the tester's calibration also uses it |
+| latch_clk | out | to CLK, clk/4 (25 MHz) during a test or while cal is high, low otherwise |
 | result[2:0] | out | bit 0 LO, bit 1 HI, bit 2 BOTH, 1 for a band that pulled det below VTH |
 | done | out | high once a test has ended |
 
-The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
+The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
 
 ## Model and measurement
 

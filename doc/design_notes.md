@@ -66,6 +66,8 @@ Short notes on what failed during design, why, and what we changed. Figures come
 
 - **One threshold for every step.** The bench first set VTH 8.0 mV under the flip point for compares with the 2.14 GHz band and 9.5 mV for those with the 5.25 GHz band, changing it within each step. VTH is now one DC level, 9.5 mV under the flip point, for all three steps. A 2.14 GHz band at the S21 limit shifts det by at most 6.0 mV (limit_shift_lo), so its guard grows to 3.5 mV, and the good band's smallest shift still clears the threshold by 5.06 mV (function_single at ss_hot, the 2.14 GHz tone alone, `signoff sim signoff/wadband.toml function_single --corner ss_hot,ss_cold,ff_cold -j 1` on the extracted core, 2026-12-24).
 
+- **The latch clock ran in standby.** The sequencer clocked the latch at clk/4 whenever it was out of reset, so that the tester's threshold search could use the clock outside a test. A macro left in standby by its user was then clocked at 25 MHz with both bands off, which drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives (the design review's run, finding 28) against the standby row's 10 uA. The open_enables bench held CLK at 0 and never saw that state. latch_clk is now a register that runs only while a test is under way or while the tester holds the new input cal high (through two flip-flops), and a pulse is begun only on its slot and always completed. The function benches hold cal high through the search, so the first latch_clk rise moved from 15 to 55 ns, and check that CLK stays low at the slot before each sequence, when neither a test nor cal asks for it.
+
 ## Drawn core
 
 layout/core.py draws the core, and every row of the macro is judged on its extraction. The drawing and its extraction moved the circuit as below.
