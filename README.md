@@ -62,7 +62,7 @@ The test power is -30 dBm into each driven input. The detector sees 0.61 of the 
 
 DEC returns to zero in every reset of the latch, so it is read while CLK is high. A compare that does not regenerate leaves DEC low, which reads as a fail in a step that expects a pass, and it can never repeat the decision before it.
 
-The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 5.25 GHz band at the 8 dB S21 limit, limit_shift_hi, and 6.0 mV for a 2.14 GHz band, limit_shift_lo) plus a 2 mV guard. A band at 8 dB or less therefore reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot, in the CI run named under Results), so it reads 1 with at least 5.05 mV to spare. A band between the two may read either way, which is the price of the guard.
+The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 5.25 GHz band at the 8 dB S21 limit, limit_shift_hi, and 6.0 mV for a 2.14 GHz band, limit_shift_lo) plus a 2 mV guard. A band at 8 dB or less therefore reads 0 and the part is flagged. A band at the design's gain shifts det by 14.6 mV or more at every corner (function_single, the 2.14 GHz tone alone at ss_hot, in the CI run named under Results), so it reads 1 with at least 5.06 mV to spare. A band between the two may read either way, which is the price of the guard.
 
 The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. In both benches the sequencer below runs the steps (rtl/selftest.sv in Icarus through ngspice's d_cosim, built by `make cosim`), with its enables and latch clock on the macro's pins through 80 ps edges and 50 ohm, and the tester reads its result bits at done. The tester's part is the calibration, one DC level on VTH, the tones and a start pulse.
 
@@ -100,12 +100,12 @@ The measurement is a small package, python/wadband/ (measure.py and spice.py), i
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit dbc8959 with an empty HOME (2026-12-25, verdict SIGNOFF PASS), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
+Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 904ba15 with an empty HOME (2026-12-25, verdict SIGNOFF PASS), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every row is met at every corner, and the sequencer's rows too: the logic bench found no failure in 1747 checks and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.05 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
+On the extracted core every row is met at every corner, and the sequencer's rows too: the logic bench found no failure in 1654 checks and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of CI on a clean clone of commit dbc8959 (2026-12-25).
+Figures from the sign-off run of CI on a clean clone of commit 904ba15 (2026-12-25).
 
 | Row | Limit | tt | Worst | Where | Met |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Figures from the sign-off run of CI on a clean clone of commit dbc8959 (2026-12-
 | self-checking sequencer testbench around the model (logic) | 0 checks max | 0 checks | 0 checks | tt | yes |
 | outputs unknown after reset, in Icarus (reset) | 0 outputs max | 0 outputs | 0 outputs | tt | yes |
 | routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | 0 violations | 0 violations | tt | yes |
-| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | 0.095 ns | 0.095 ns | tt | yes |
+| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | 0.0949 ns | 0.0949 ns | tt | yes |
 | IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -3.942 dBm | -6.754 dBm | ss_hot | yes |
 | NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.046 dB | 2.506 dB | ss_hot | yes |
 | wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
@@ -159,7 +159,7 @@ Figures from the sign-off run of CI on a clean clone of commit dbc8959 (2026-12-
 | M1 current with EN_LO left open and EN_HI high, over its current with both driven high (open_lo_m1_off) | -0.01 to 0.01 | 1.665e-06 | 2.391e-06 | ss_hot | yes |
 | least mu factor from 1 to 20 GHz, each input to RFOUT, VDD through 1 nH with 0.1 and 0.2 ohm (stability_above_1g) | 1  min | 1.464 | 1.338 | ff_cold | yes |
 | RFOUT swing 20 to 30 ns after a 0.2 pC kick over the first swing, VDD through 1 nH and 0.1 ohm, both bands on (ring_down) | 0.1  max | 9.16e-08 | 2.161e-07 | ss_hot | yes |
-| supply current with both enables driven low (standby) | 10 uA max | 0.2338 uA | 0.5913 uA | ss_hot | yes |
+| supply current with both enables driven low and CLK held low, which is how the sequencer leaves the latch clock outside a test and the threshold search (standby) | 10 uA max | 0.2338 uA | 0.5913 uA | ss_hot | yes |
 | supply current with both enable pins left open (supply_both_open) | 10 uA max | 0.2338 uA | 0.5913 uA | ss_hot | yes |
 | S21 at 2.14 GHz, both bands enabled, every mismatch sample (s21_lo_mismatch) | 8 dB min | 15.45 to 15.76 dB | 13.03 dB | ss_cold sample 1 | yes |
 | S21 at 5.25 GHz, both bands enabled, every mismatch sample (s21_hi_mismatch) | 8 dB min | 16.13 to 16.55 dB | 15.04 dB | ss_cold sample 2 | yes |
@@ -202,7 +202,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-CI on a clean clone of commit dbc8959 with an empty HOME (2026-12-25, 09:57 to 10:56, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 58.3 minutes: 2701 s for the macro's rows and 721 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. That is over the 30 minutes that CI is meant to stay under. The CI of commit 4b8d471, with seven faults and no `make sim` step, took 49.9 minutes (2328 s and 624 s) on the same host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 42 s in its checks.
+CI on a clean clone of commit 904ba15 with an empty HOME (2026-12-25, 17:08 to 17:32, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 23.4 minutes: 1053 s for the macro's rows and 306 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. CI runs of nearly the same benches took 58.3 minutes for commit dbc8959 (2701 s and 721 s) and 45.0 minutes for commit 5eb94c2 on the hosts of earlier sessions, so CI's time depends on the host by more than two times, and the 30 minutes that CI is meant to stay under are met only on a fast host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 21 s in its checks.
 
 ## Open items
 
