@@ -37,8 +37,9 @@ rclk clk_src clk 50
 * rtl/selftest.sv runs in Icarus through d_cosim (make cosim builds the image). The
 * tester clocks it at 100 MHz, releases its reset at 2 ns, holds both user enables
 * high and holds cal high through its threshold search, which is the only time
-* the latch clock runs outside a test. Its enables and latch clock reach the macro through 80 ps bridges
-* and 50 ohm, and result and done come back to the tester on their own nodes.
+* the latch clock runs outside a test. Its enables and latch clock reach the macro
+* through 80 ps bridges and 50 ohm, and result and done come back to the tester on
+* their own nodes.
 * d_cosim holds its outputs at 0 through the operating point, so the wrapper
 * inverts the enables and their bridges invert them back, which starts the run
 * with both bands on.
