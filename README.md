@@ -68,7 +68,7 @@ The function bench runs the sequence with RF off and with both tones, and functi
 
 ## Self-test sequencer
 
-rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test on the next latch_clk rise. Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too. The latch clock runs only during a test and while the tester holds cal high for its threshold search. Otherwise latch_clk is held low, because a latch clocked at 25 MHz with both bands off drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives in the design review's run (finding 28), over the standby row's 10 uA. A latch_clk pulse is begun only on its slot and is always completed, so starting and stopping the clock makes no runt pulse.
+rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test one clk cycle after the next latch_clk slot (every fourth clk edge, where latch_clk rises when it runs). Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too. The latch clock runs only during a test and while the tester holds cal high for its threshold search. Otherwise latch_clk is held low, because a latch clocked at 25 MHz with both bands off drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives in the design review's run (finding 28), over the standby row's 10 uA. A latch_clk pulse is begun only on its slot and is always completed, so starting and stopping the clock makes no runt pulse.
 
 | Pin | Direction | Use |
 |---|---|---|
