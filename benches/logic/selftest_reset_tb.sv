@@ -38,6 +38,13 @@ module selftest_reset_tb;
         samples = samples + 1;
     endtask
 
+    task automatic sample_cycles(input integer cycles, input string when);
+        repeat (cycles) begin
+            @(negedge clk);
+            sample(when);
+        end
+    endtask
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
@@ -47,22 +54,13 @@ module selftest_reset_tb;
 
         // reset held while the clock runs
         clk_enable = 1'b1;
-        repeat (20) begin
-            @(negedge clk);
-            sample("reset, clock running");
-        end
+        sample_cycles(20, "reset, clock running");
 
         // released and idle, DEC unknown, the latch clock asked for and then not
         rst_n = 1'b1;
-        repeat (200) begin
-            @(negedge clk);
-            sample("after reset");
-        end
+        sample_cycles(200, "after reset");
         cal = 1'b1;
-        repeat (100) begin
-            @(negedge clk);
-            sample("after reset, cal high");
-        end
+        sample_cycles(100, "after reset, cal high");
         cal = 1'b0;
         user_en_lo = 1'b0;
         user_en_hi = 1'b1;
@@ -76,10 +74,7 @@ module selftest_reset_tb;
             sample("during a test");
         end
         start = 1'b0;
-        repeat (50) begin
-            @(negedge clk);
-            sample("after a test");
-        end
+        sample_cycles(50, "after a test");
 
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", $countones(unknown));
