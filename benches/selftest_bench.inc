@@ -1,5 +1,5 @@
-* The including deck sets tone_gains, seq_lo and seq_hi in a control section
-* ahead of this one.
+* The including deck sets from_standby as a parameter, and tone_gains,
+* n_sequences, seq_lo and seq_hi in a control section ahead of this one.
 
 .param a30 = 0.02        $ source EMF amplitude for -30 dBm available into 50 ohm
 .param a_test = 0.02     $ source EMF amplitude for -30 dBm, the self-test power
@@ -8,6 +8,7 @@
 .csparam rule = {rule}
 .csparam a_test = {a_test}
 .csparam supply = {vdd}
+.csparam from_standby = {from_standby}
 
 * SUPPLY AND MACRO
 vdd vdd 0 {vdd}
@@ -35,24 +36,30 @@ rclk clk_src clk 50
 
 * SEQUENCER
 * rtl/selftest.sv runs in Icarus through d_cosim (make cosim builds the image). The
-* tester clocks it at 100 MHz, releases its reset at 2 ns, holds both user enables
-* high and holds cal high through its threshold search, which is the only time
-* the latch clock runs outside a test. Its enables and latch clock reach the macro
-* through 80 ps bridges and 50 ohm, and result and done come back to the tester on
-* their own nodes.
-* d_cosim holds its outputs at 0 through the operating point, so the wrapper
-* inverts the enables and their bridges invert them back, which starts the run
-* with both bands on.
+* tester clocks it at 100 MHz and releases its reset at 2 ns. It holds both user
+* enables high and holds cal high through its threshold search, which is the only
+* time the latch clock runs outside a test. A test begun from standby holds both
+* user enables and cal low instead. The enables and the latch clock reach the
+* macro through 80 ps bridges and 50 ohm, and result and done come back to the
+* tester on their own nodes.
+* d_cosim holds its outputs at 0 through the operating point. The wrapper gives
+* the enables in both senses, so a run that starts with both bands on bridges
+* the inverted pair and inverts it back, and a run from standby bridges the other.
 vtester_clk tester_clk 0 pulse(0 {vdd} 5n 80p 80p 4.92n 10n)
 vtester_rst tester_rst 0 pwl(0 0 2n 0 2.08n {vdd})
 vtester_start tester_start 0 pwl(0 0 1 0)
 vtester_cal tester_cal 0 pwl(0 {vdd} 1 {vdd})
-vtester_user tester_user 0 {vdd}
+vtester_user tester_user 0 {vdd*(1 - from_standby)}
 asequencer_in [tester_clk tester_rst tester_start tester_cal tester_user tester_user dec]
 + [seq_clk seq_rst_n seq_start seq_cal seq_user_en_lo seq_user_en_hi seq_dec] sequencer_input
 asequencer [seq_clk seq_rst_n seq_start seq_cal seq_user_en_lo seq_user_en_hi seq_dec]
-+ [seq_en_lo_n seq_en_hi_n seq_latch_clk seq_result2 seq_result1 seq_result0 seq_done] selftest
++ [seq_en_lo_n seq_en_hi_n seq_en_lo seq_en_hi seq_latch_clk seq_result2 seq_result1 seq_result0 seq_done]
++ selftest
+.if (from_standby == 1)
+asequencer_en [seq_en_lo seq_en_hi] [en_lo_src en_hi_src] sequencer_output
+.else
 asequencer_en [seq_en_lo_n seq_en_hi_n] [en_lo_src en_hi_src] sequencer_output_inverted
+.endif
 asequencer_clk [seq_latch_clk] [clk_src] sequencer_output
 asequencer_result [seq_result2 seq_result1 seq_result0 seq_done] [result2 result1 result0 done] sequencer_output
 .model sequencer_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -85,12 +92,17 @@ vclk clk_src 0 pulse(0 {vdd} 25.2n 80p 80p 19.92n 40n)
 * its dummy compare rises 150 ns in and its judged compares 190, 230 and 270 ns in,
 * done rises 960 ns after the first step, and the next sequence begins 1000 ns
 * after the last. The runs check these times on the pins and stop if they differ.
+* A test begun from standby runs in a transient of its own, whose first step
+* begins one clock cycle after the slot that follows t_latch_first.
 let t_latch_first = 55n
 let t_latch = 40n
 let t_read = 10n
 let t_clock = 10n
 let n_search = 13
 let t_first_step = t_latch_first + t_latch*(n_search + 2) + t_clock
+if from_standby gt 0
+  let t_first_step = t_latch_first + t_latch + t_clock
+end
 let t_start = 33n
 let t_tone = 60n
 let t_sequence = 1000n
@@ -116,7 +128,6 @@ let shift_both = 0
 let found_lo = 0
 let found_hi = 0
 let found_both = 0
-let n_sequences = length(seq_lo)
 let planned = 9*n_sequences
 let step_en_lo = vector(3)*0
 let step_en_hi = vector(3)*0
@@ -239,26 +250,48 @@ let env_lo_pwl[4*n_sequences + 2] = 1
 let env_hi_pwl[4*n_sequences + 2] = 1
 let env_lo_pwl[4*n_sequences + 3] = seq_lo[n_sequences - 1]*a_test
 let env_hi_pwl[4*n_sequences + 3] = seq_hi[n_sequences - 1]*a_test
-alter @vtester_start[pwl] = start_pwl
-let t = t_first_step - t_start
-let t_change = t + 80p
-alter @vtester_cal[pwl] = [ 0 $&vdd_level $&t $&vdd_level $&t_change 0 ]
-alter @venv_lo[pwl] = env_lo_pwl
-alter @venv_hi[pwl] = env_hi_pwl
 let t_stop = t_first_step + t_sequence*(n_sequences - 1) + t_done + 20n
+let t_run = t_stop
+if from_standby eq 0
+  alter @vtester_start[pwl] = start_pwl
+  let t = t_first_step - t_start
+  let t_change = t + 80p
+  alter @vtester_cal[pwl] = [ 0 $&vdd_level $&t $&vdd_level $&t_change 0 ]
+  alter @venv_lo[pwl] = env_lo_pwl
+  alter @venv_hi[pwl] = env_hi_pwl
+end
+
+* SEARCH BEFORE A TEST FROM STANDBY
+* That test must begin at the standby operating point, and Icarus runs its image
+* only once in a process, so the search runs before it in a transient of its own
+* without the sequencer. The tester then clocks the latch itself on the slots
+* that cal would give, with both bands on and RF off.
+if from_standby gt 0
+  alterparam sequencer = 0
+  reset
+  alter @vclk[pulse] = [ 0 $&vdd_level $&t_latch_first 80p 80p 19.92n 40n ]
+  alter @venv_lo[pwl] = [ 0 0 1 0 ]
+  alter @venv_hi[pwl] = [ 0 0 1 0 ]
+  let t_run = t_latch_first + t_latch*(n_search + 1)
+end
 
 * IDLE LEVEL THROUGH THE LATCH
 * Icarus runs a compiled image only once in a process, so the search and every
-* sequence are one transient. The run stops after each read, the tester sets
-* VTH for the next compare 25 ns after that rise, while the latch is in
-* reset, and the run resumes. With RF off and both bands on, VTH is bisected from
-* 0.40 to 0.90 V over 13 settings. The flip point includes the latch offset, which
-* the threshold then carries with it. Trapezoidal steps of 20 ps serve the search
-* and the tones alike. ngspice cuts trtol to 1 in a deck with XSPICE parts, and
-* xtrtol keeps the default of 7 that the other transient benches use.
+* sequence are one transient, unless the test begins from standby. The run stops
+* after each read, the tester sets VTH for the next compare 25 ns after that rise,
+* while the latch is in reset, and the run resumes. With RF off and both bands on,
+* VTH is bisected from 0.40 to 0.90 V over 13 settings. The flip point includes
+* the latch offset, which the threshold then carries with it. Trapezoidal steps of
+* 20 ps serve the search and the tones alike. ngspice cuts trtol to 1 in a deck
+* with XSPICE parts, and xtrtol keeps the default of 7 that the other transient
+* benches use.
 option method=trapezoidal reltol=1e-3 gmin=1e-12
 set xtrtol=7
-save v(dec) v(xdut.det) v(clk) v(en_lo) v(en_hi) v(result2) v(result1) v(result0) v(done)
+if from_standby gt 0
+  save v(dec) v(xdut.det) v(clk) v(en_lo) v(en_hi)
+else
+  save v(dec) v(xdut.det) v(clk) v(en_lo) v(en_hi) v(result2) v(result1) v(result0) v(done)
+end
 let low = 0.40
 let high = 0.90
 let k = 0
@@ -271,7 +304,7 @@ while k lt n_search
   * The first pause prints "Too many iterations without convergence", left over
   * from the operating point's first Newton attempt before gmin stepping.
   if k eq 0
-    tran 20p $&t_stop
+    tran 20p $&t_run
   else
     resume
   end
@@ -350,8 +383,22 @@ echo "calibration_offset_mv = $&offset_mv"
 * VTH stays at the flip point less the rule from here on, as a DC tester holds it.
 * The sequencer runs LO, HI and BOTH and keeps the majority of each step's three
 * judged compares. A step expects a decision of 1 when one of its enabled bands is
-* driven.
-resume
+* driven. A test from standby starts a new transient at the standby operating
+* point, with both user enables and cal low and VTH at the threshold.
+if from_standby gt 0
+  alterparam sequencer = 1
+  reset
+  option method=trapezoidal reltol=1e-3 gmin=1e-12
+  save v(dec) v(xdut.det) v(clk) v(en_lo) v(en_hi) v(result2) v(result1) v(result0) v(done)
+  alter @vtester_start[pwl] = start_pwl
+  alter @vtester_cal[pwl] = [ 0 0 1 0 ]
+  alter @venv_lo[pwl] = env_lo_pwl
+  alter @venv_hi[pwl] = env_hi_pwl
+  alter @vvth[pwl] = [ 0 $&threshold 1 $&threshold ]
+  tran 20p $&t_stop
+else
+  resume
+end
 let t_end = time[length(time) - 1]
 if t_end lt t_stop - 1p
   echo "ERROR: self-test run stopped early at $&t_end s"

@@ -3,7 +3,7 @@
 
 module selftest_cosim (
     input  wire [6:0] pins_in,   // clk, rst_n, start, cal, user_en_lo, user_en_hi, dec from bit 6 down
-    output wire [6:0] pins_out   // en_lo low, en_hi low, latch_clk, result[2:0], done from bit 6 down
+    output wire [8:0] pins_out   // en_lo low, en_hi low, en_lo, en_hi, latch_clk, result[2:0], done from bit 8 down
 );
 
     wire       en_lo;
@@ -27,9 +27,10 @@ module selftest_cosim (
         .done(done)
     );
 
-    // d_cosim holds every output at zero through the operating point, so the
-    // enables leave inverted and the bench's bridges invert them back. The
-    // operating point then has both bands on, as the idle user enables ask.
-    assign pins_out = {~en_lo, ~en_hi, latch_clk, result, done};
+    // d_cosim holds every output at zero through the operating point. The
+    // enables leave in both senses, so a bench whose operating point has both
+    // bands on bridges the inverted pair and inverts it back, and a bench that
+    // begins in standby bridges the other pair.
+    assign pins_out = {~en_lo, ~en_hi, en_lo, en_hi, latch_clk, result, done};
 
 endmodule

@@ -197,3 +197,8 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - The datasheet is to state what the screen covers and give each self-test step's supply current as the tester's second screen.
      - None yet. The datasheet is not written (its row in signoff/pending).
+   * - 35
+     - A test begun from standby passes a dead low band at ss_hot and ss_cold, since det recovers from VSS for up to 370 ns, past the LO step's judged compares.
+     - serious
+     - Not yet made.
+     - ``selftest_standby_hi``, ``selftest_standby``, ``logic_wake``.

@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "selftest.sv"
 TIMEOUT_S = 600
 
-# testbench, figure that it prints
+# testbench, figures that it prints
 BENCHES = [
-    (ROOT / "benches" / "logic" / "selftest_tb.sv", "failures"),
-    (ROOT / "benches" / "logic" / "selftest_reset_tb.sv", "unknown_outputs"),
+    (ROOT / "benches" / "logic" / "selftest_tb.sv", ["failures", "wake_failures"]),
+    (ROOT / "benches" / "logic" / "selftest_reset_tb.sv", ["unknown_outputs"]),
 ]
 
 
@@ -35,7 +35,7 @@ def check_icarus():
         fail(f"iverilog {match.group(1)} is too old, 12 or newer is needed")
 
 
-def run_bench(bench, figure, work, under_signoff):
+def run_bench(bench, figures, work, under_signoff):
     image = work / (bench.stem + ".vvp")
     image.unlink(missing_ok=True)
     compiled = subprocess.run(
@@ -57,19 +57,22 @@ def run_bench(bench, figure, work, under_signoff):
         fail(f"{bench.name} ran longer than {TIMEOUT_S} s")
     output = ran.stdout + ran.stderr
 
-    # The figure is printed once, by main, after both testbenches have run.
+    # The figures are printed once, by main, after both testbenches have run.
     for line in output.splitlines():
-        if not line.startswith(f"{figure} ="):
+        if not any(line.startswith(f"{figure} =") for figure in figures):
             print(line)
-    values = re.findall(rf"^{figure} = (\d+)$", ran.stdout, re.MULTILINE)
-    if len(values) != 1:
-        fail(f"{bench.name} printed {len(values)} lines of {figure}, not one")
-    value = int(values[0])
+    counts = []
+    for figure in figures:
+        values = re.findall(rf"^{figure} = (\d+)$", ran.stdout, re.MULTILINE)
+        if len(values) != 1:
+            fail(f"{bench.name} printed {len(values)} lines of {figure}, not one")
+        counts.append((figure, int(values[0])))
     finished = "$finish called" in output
     stopped = ran.returncode != 0 and "FATAL" in output
-    if not (ran.returncode == 0 and finished) and not (stopped and value > 0 and not under_signoff):
+    failed = any(value > 0 for _, value in counts)
+    if not (ran.returncode == 0 and finished) and not (stopped and failed and not under_signoff):
         fail(f"{bench.name} ended with code {ran.returncode} and did not finish")
-    return value
+    return counts
 
 
 def main():
@@ -77,7 +80,7 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else ROOT / "build" / "logic"
     work.mkdir(parents=True, exist_ok=True)
     check_icarus()
-    counts = [(figure, run_bench(bench, figure, work, under_signoff)) for bench, figure in BENCHES]
+    counts = [count for bench, figures in BENCHES for count in run_bench(bench, figures, work, under_signoff)]
     for figure, value in counts:
         print(f"{figure} = {value}")
     if not under_signoff and any(value != 0 for _, value in counts):

@@ -8,6 +8,13 @@ module selftest_tb;
     localparam real RETURN_DELAY = 0.3;  // latch_clk fall to DEC fall
     localparam real CAL_RELEASE = 3 * PERIOD;  // cal fall to the last latch_clk rise it may still allow
 
+    // Detector after standby, from the transistors at ss_cold, its slowest corner. With
+    // both bands off det falls towards VSS with a time constant of about 1 us. After a
+    // wake from the standby operating point it stays more than 9.5 mV under its idle
+    // level, and so under VTH, for 370 ns.
+    localparam real DET_FALL = 1000.0;
+    localparam real DET_WAKE = 370.0;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
@@ -22,7 +29,9 @@ module selftest_tb;
     logic       done;
 
     integer failures = 0;
+    integer wake_failures = 0;
     integer checks = 0;
+    logic   wake_case = 1'b0;  // failures of the tests begun from standby are counted apart
 
     selftest dut (.*);
 
@@ -47,7 +56,8 @@ module selftest_tb;
     task automatic check(input logic condition, input string what);
         checks = checks + 1;
         if (condition !== 1'b1) begin
-            failures = failures + 1;
+            if (wake_case) wake_failures = wake_failures + 1;
+            else failures = failures + 1;
             $display("FAIL at %0t: %s", $time, what);
         end
     endtask
@@ -113,6 +123,21 @@ module selftest_tb;
     always @(negedge en_lo) lo_fall = $realtime;
     always @(posedge en_hi) hi_rise = $realtime;
     always @(negedge en_hi) hi_fall = $realtime;
+
+    // DETECTOR RECOVERY
+    // While det recovers from standby it reads under VTH whatever the bands do.
+    logic standby = 1'b1;
+    real  standby_since = 0.0;
+    real  det_low_until = -1.0e9;
+
+    always @(en_lo or en_hi)
+        if (en_lo !== 1'b1 && en_hi !== 1'b1) begin
+            if (!standby) standby_since = $realtime;
+            standby = 1'b1;
+        end else if (standby) begin
+            det_low_until = $realtime + DET_WAKE * (1.0 - $exp((standby_since - $realtime) / DET_FALL));
+            standby = 1'b0;
+        end
 
     function automatic logic band_on(input logic enable, input real rise, input real fall);
         real settled;
@@ -189,7 +214,8 @@ module selftest_tb;
             if (step > 2)
                 value = $random(seed);
             else if (judged >= 0)
-                value = judged_value(step, judged, band_on(en_lo, lo_rise, lo_fall), band_on(en_hi, hi_rise, hi_fall));
+                value = judged_value(step, judged, band_on(en_lo, lo_rise, lo_fall), band_on(en_hi, hi_rise, hi_fall)) ||
+                        $realtime < det_low_until;
             else
                 value = !expected[step];
         end
@@ -287,6 +313,14 @@ module selftest_tb;
         near_hi = '0;
     endtask
 
+    task automatic run_from_standby(input string name, input band_t lo, input band_t hi, input logic rf_lo, input logic rf_hi);
+        set_part(lo, hi, rf_lo, rf_hi);
+        user_en_lo = 1'b0;
+        user_en_hi = 1'b0;
+        #(5 * DET_FALL);
+        run_sequence(name, 1'b0, 1'b0, 1'b0);
+    endtask
+
     task automatic check_pass_through(input string name);
         for (int value = 0; value < 4; value++) begin
             user_en_lo = value[0];
@@ -375,6 +409,14 @@ module selftest_tb;
         fault = NO_REGENERATION;
         run_sequence("no regeneration, both tones", 1'b0, 1'b1, 1'b0);
 
+        // tests begun after a long standby
+        wake_case = 1'b1;
+        run_from_standby("from standby, HI tone", GOOD, GOOD, 1'b0, 1'b1);
+        run_from_standby("from standby, LO dead, both tones", DEAD, GOOD, 1'b1, 1'b1);
+        run_from_standby("from standby, RF off", GOOD, GOOD, 1'b0, 1'b0);
+        run_from_standby("from standby, both tones", GOOD, GOOD, 1'b1, 1'b1);
+        wake_case = 1'b0;
+
         // start held high starts one test only
         set_part(GOOD, GOOD, 1'b1, 1'b0);
         run_sequence("start held", 1'b1, 1'b1, 1'b1);
@@ -416,8 +458,9 @@ module selftest_tb;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
-        if (failures != 0 && !$test$plusargs("figures_only"))
-            $fatal(1, "%0d failed checks", failures);
+        $display("wake_failures = %0d", wake_failures);
+        if (failures + wake_failures != 0 && !$test$plusargs("figures_only"))
+            $fatal(1, "%0d failed checks", failures + wake_failures);
         $finish;
     end
 

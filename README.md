@@ -66,6 +66,8 @@ The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 
 
 The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. In both benches the sequencer below runs the steps (rtl/selftest.sv in Icarus through ngspice's d_cosim, built by `make cosim`), with its enables and latch clock on the macro's pins through 80 ps edges and 50 ohm, and the tester reads its result bits at done. The tester's part is the calibration, one DC level on VTH, the tones and a start pulse.
 
+A test may also begin from standby, with both user enables low. Two more benches start the whole macro at its standby operating point and run the sequence from there: function_standby with both tones (row selftest_standby, which expects 111) and function_standby_hi with the 5.25 GHz tone alone, which is what a dead low band gives (row selftest_standby_hi, which expects 110). Since Icarus runs its image only once in a process and the test must start at the standby operating point, these two benches find V_flip first in a transient of their own without the sequencer, with both bands on, RF off and the tester clocking the latch on the slots that cal would give. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source and stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26, not a bench of the project). The 150 ns wait does not cover that, so the LO step's judged compares read det under VTH, and function_standby_hi reads 111 at ss_hot and ss_cold (section Results). The row selftest_standby_hi and the logic bench's row logic_wake (below) are in the open list until the sequencer or the detector is changed.
+
 ## Self-test sequencer
 
 rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test one clk cycle after the next latch_clk slot (every fourth clk edge, where latch_clk rises when it runs). Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too. The latch clock runs only during a test and while the tester holds cal high for its threshold search. Otherwise latch_clk is held low, because a latch clocked at 25 MHz with both bands off drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives in the design review's run (finding 28), over the standby row's 10 uA. A latch_clk pulse is begun only on its slot and is always completed, so starting and stopping the clock makes no runt pulse.
@@ -83,7 +85,7 @@ rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge 
 | result[2:0] | out | bit 0 LO, bit 1 HI, bit 2 BOTH, 1 for a band that pulled det below VTH |
 | done | out | high once a test has ended |
 
-The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
+The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. The model also holds det under VTH after a wake from standby, as the transistors do at ss_cold: det falls with a time constant of 1 us while both bands are off, and after a wake from the standby operating point it reads under VTH for 370 ns, or for the part of that time that the standby's length gives. Four tests begun after 5 us of standby (the 5.25 GHz tone alone, a dead low band with both tones, RF off, and a good part with both tones) count their failed checks apart as `wake_failures` (the project's row logic_wake). The first three read the LO step as a pass and fail, since the judged compares come before det has recovered. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
 
 ## Model and measurement
 
@@ -218,7 +220,7 @@ CI on a clean clone of commit 904ba15 with an empty HOME (2026-12-25, 17:08 to 1
 | model/wadband.va | the behavioural model in Verilog-A |
 | python/wadband/ | the measurement of F_add and branch gain from ngspice output, as a package |
 | models/coil.spice | lumped coils with Q = 10 at their band, and the load coil with Q = 10 at both bands |
-| benches/ | ngspice decks, one for each bench of the sign-off configuration; the two self-test decks share selftest_bench.inc and the sequencer's wrapper for d_cosim (selftest_cosim.v), benches/logic/ holds the sequencer's Icarus testbenches, and five decks share the static pin ties |
+| benches/ | ngspice decks, one for each bench of the sign-off configuration; the four self-test decks share selftest_bench.inc and the sequencer's wrapper for d_cosim (selftest_cosim.v), benches/logic/ holds the sequencer's Icarus testbenches, and five decks share the static pin ties |
 | signoff/ | the sign-off configurations, the locked limits and the open list |
 | crossings/, mismatch/ | configurations for the crossing corners and for the self-test with mismatch, both outside CI |
 | scripts/ | the sweep that writes the crossing and mismatch records, the records made with the model, the finger merge of the extraction, and the README's results table |
