@@ -92,16 +92,20 @@ vclk clk_src 0 pulse(0 {vdd} 25.2n 80p 80p 19.92n 40n)
 * its dummy compare rises 150 ns in and its judged compares 190, 230 and 270 ns in,
 * done rises 960 ns after the first step, and the next sequence begins 1000 ns
 * after the last. The runs check these times on the pins and stop if they differ.
-* A test begun from standby runs in a transient of its own, whose first step
-* begins one clock cycle after the slot that follows t_latch_first.
+* A test begun from standby runs in a transient of its own. The sequencer finds
+* no band awake there, so it turns the low band on as it aligns, and with this
+* start its first step begins t_wake later than from a band that is awake: 44
+* cycles, which are WAKE (40) and the band's two flip-flops, rounded up to a slot.
 let t_latch_first = 55n
 let t_latch = 40n
 let t_read = 10n
 let t_clock = 10n
 let n_search = 13
+let t_wake = 0
 let t_first_step = t_latch_first + t_latch*(n_search + 2) + t_clock
 if from_standby gt 0
-  let t_first_step = t_latch_first + t_latch + t_clock
+  let t_wake = 440n
+  let t_first_step = t_latch_first + t_latch + t_clock + t_wake
 end
 let t_start = 33n
 let t_tone = 60n
@@ -217,15 +221,15 @@ end
 
 * TESTER PROGRAM
 * RF is off through the idle search. The tones of each sequence start 60 ns before
-* its first step, and a start pulse of 20 ns precedes each sequence. cal falls as
-* the first start pulse rises.
+* its first step, and a start pulse of 20 ns precedes each sequence, by t_wake
+* more from standby. cal falls as the first start pulse rises.
 let start_pwl = vector(8*n_sequences + 4)*0
 let env_lo_pwl = vector(4*n_sequences + 4)*0
 let env_hi_pwl = vector(4*n_sequences + 4)*0
 let q = 0
 while q lt n_sequences
   let entry = t_first_step + t_sequence*q
-  let t = entry - t_start
+  let t = entry - t_wake - t_start
   let start_pwl[8*q + 2] = t
   let start_pwl[8*q + 4] = t + 80p
   let start_pwl[8*q + 5] = vdd_level

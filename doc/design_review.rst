@@ -198,7 +198,7 @@ The plan was reviewed before design work by reading it against the specification
      - The datasheet is to state what the screen covers and give each self-test step's supply current as the tester's second screen.
      - None yet. The datasheet is not written (its row in signoff/pending).
    * - 35
-     - A test begun from standby passes a dead low band at ss_hot and ss_cold, since det recovers from VSS for up to 370 ns, past the LO step's judged compares.
+     - A test begun from standby passed a dead low band: det recovers from VSS for up to 370 ns (ss_cold), past the LO step's judged compares.
      - serious
-     - Not yet made.
+     - The first step waits until a band has been on 400 ns.
      - ``selftest_standby_hi``, ``selftest_standby``, ``logic_wake``.

@@ -2,8 +2,13 @@
 `timescale 1ns / 1ps
 
 module selftest #(
-    // 140 ns at 100 MHz, over twice the slowest enable transition (67.8 ns, wake_lo at ss_hot and ss_cold)
-    parameter int SETTLE = 14
+    // 140 ns at 100 MHz, for a band change while a band is already on, whose slowest
+    // enable transition takes 37.8 ns (enable_lo at ss_hot); WAKE covers a wake from standby
+    parameter int SETTLE = 14,
+    // 400 ns at 100 MHz that a band must have been on before a test's first step, over
+    // the 370 ns that det takes to come within 9.5 mV of its idle level after a wake from
+    // standby (ss_cold)
+    parameter int WAKE = 40
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,6 +30,7 @@ module selftest #(
     localparam int DUMMY = SETTLE + ((3 - SETTLE % 4) + 4) % 4;
     localparam int STEP_CYCLES = DUMMY + 17;
     localparam int COUNT_BITS = $clog2(STEP_CYCLES + 1);
+    localparam int WAKE_BITS = $clog2(WAKE + 1);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -38,6 +44,11 @@ module selftest #(
     logic [COUNT_BITS-1:0] count;
     logic [1:0]            votes;
     logic                  busy;
+    logic                  waking;
+    logic                  band_meta;
+    logic                  band_sync;
+    logic [WAKE_BITS-1:0]  awake_count;
+    logic                  awake;
     logic                  test_en_lo;
     logic                  test_en_hi;
     logic                  dec_meta;
@@ -93,6 +104,24 @@ module selftest #(
 
     assign majority = votes[1];
 
+    // WAKE
+    // The detector's bias is on while either band is. awake_count counts the cycles
+    // that a band has been on without a break, through two flip-flops, since the
+    // user's enables are asynchronous, and stops at WAKE.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            band_meta   <= 1'b0;
+            band_sync   <= 1'b0;
+            awake_count <= '0;
+        end else begin
+            band_meta <= en_lo || en_hi;
+            band_sync <= band_meta;
+            if (!band_sync)  awake_count <= '0;
+            else if (!awake) awake_count <= awake_count + 1'b1;
+        end
+
+    assign awake = (awake_count == WAKE_BITS'(WAKE));
+
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -101,6 +130,7 @@ module selftest #(
             count      <= '0;
             votes      <= 2'd0;
             busy       <= 1'b0;
+            waking     <= 1'b0;
             test_en_lo <= 1'b0;
             test_en_hi <= 1'b0;
             result     <= 3'b000;
@@ -114,9 +144,16 @@ module selftest #(
                         done   <= 1'b0;
                     end
 
+                // A test that finds no band awake first turns the low band on, the
+                // first step's setting, and waits until it is awake.
                 ALIGN:
-                    if (phase == 2'd2) begin
+                    if (!awake) begin
+                        waking     <= 1'b1;
+                        test_en_lo <= 1'b1;
+                        test_en_hi <= 1'b0;
+                    end else if (phase == 2'd2) begin
                         state      <= STEP;
+                        waking     <= 1'b0;
                         step       <= 2'd0;
                         count      <= '0;
                         votes      <= 2'd0;
@@ -152,8 +189,9 @@ module selftest #(
         end
 
     // ENABLES
-    // Outside a test the user's enables pass straight through, with or without clk.
-    assign en_lo = busy ? test_en_lo : user_en_lo;
-    assign en_hi = busy ? test_en_hi : user_en_hi;
+    // Outside a test and its wake the user's enables pass straight through, with or
+    // without clk.
+    assign en_lo = (busy || waking) ? test_en_lo : user_en_lo;
+    assign en_hi = (busy || waking) ? test_en_hi : user_en_hi;
 
 endmodule

@@ -42,11 +42,13 @@ module selftest_tb;
     // first rise at least SETTLE cycles into the step, the judged compares are the
     // three after it, and the step ends one cycle after the rise that follows them.
     integer settle;
+    integer wake;
     integer dummy_cycles;
     integer step_cycles;
 
     initial begin
         settle = dut.SETTLE;
+        wake = dut.WAKE;
         dummy_cycles = settle;
         while (dummy_cycles % 4 != 3) dummy_cycles++;
         step_cycles = dummy_cycles + 17;
@@ -230,15 +232,30 @@ module selftest_tb;
     assign dec = (fault == STUCK_HIGH) ? 1'b1 :
                  (fault == STUCK_LOW)  ? 1'b0 : dec_latch;
 
+    // BAND ON AT THE CLOCK EDGES
+    // band_edge is the first edge of the latest run of edges that found a band on.
+    logic band_sampled = 1'b0;
+    real  band_edge = -1.0e9;
+
+    always @(posedge clk) begin
+        if ((en_lo === 1'b1 || en_hi === 1'b1) && !band_sampled) band_edge = $realtime;
+        band_sampled = (en_lo === 1'b1 || en_hi === 1'b1);
+    end
+
     // TESTER
-    // start rises 3 ns after a clk edge. The first step begins on the first edge that is
-    // at least three cycles after the one that samples start and one cycle after a
-    // latch_clk slot.
-    task automatic begin_test(output real first_entry);
+    // start rises 3 ns after a clk edge, and the sequence looks at it on the fourth edge
+    // after. A band must have been found on at wake + 2 edges in a row by then, or else
+    // the sequence turns the low band on there and waits for it. The first step begins
+    // on the first edge from then on that is one cycle after a latch_clk slot.
+    task automatic begin_test(output real first_entry, output logic woken);
         real candidate;
+        real earliest;
         @(posedge clk);
         #3 start = 1'b1;
         candidate = $realtime - 3.0 + 4 * PERIOD;
+        earliest = band_sampled ? band_edge + (wake + 2) * PERIOD : candidate + (wake + 3) * PERIOD;
+        woken = (earliest > candidate);
+        if (woken) candidate = earliest;
         while (candidate - PERIOD - first_slot - LATCH_PERIOD * $floor((candidate - PERIOD - first_slot) / LATCH_PERIOD) != 0.0)
             candidate = candidate + PERIOD;
         first_entry = candidate;
@@ -251,20 +268,21 @@ module selftest_tb;
         logic [2:0] expected;
         logic       lo_before;
         logic       hi_before;
+        logic       woken;
 
         step_time = step_cycles * PERIOD;
         dummy_time = dummy_cycles * PERIOD;
         user_en_lo = user_lo;
         user_en_hi = user_hi;
         expected = expected_result();
-        begin_test(first_entry);
+        begin_test(first_entry, woken);
         entry = first_entry;
         running = 1'b1;
         if (!hold_start) #20 start = 1'b0;
 
-        // step entries
-        lo_before = user_lo;
-        hi_before = user_hi;
+        // step entries, after a wake with the low band on
+        lo_before = woken ? 1'b1 : user_lo;
+        hi_before = woken ? 1'b0 : user_hi;
         for (int step = 0; step < 3; step++) begin
             #(first_entry + step * step_time - 1.0 - $realtime);
             check(en_lo === lo_before && en_hi === hi_before, $sformatf("%s: enables before step %0d", name, step));

@@ -58,7 +58,7 @@ The test power is -30 dBm into each driven input. The detector sees 0.61 of the 
 
 1. The tester finds the idle detector level through the latch: RF off, both bands on, the latch clock asked of the sequencer through cal, VTH bisected from 0.40 to 0.90 V over 13 settings, one compare each, in one transient, until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
 2. It sets VTH to V_flip - 9.5 mV and holds it there for the whole sequence.
-3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, over twice the slowest enable transition of the enable bench (67.8 ns, wake_lo at ss_hot and ss_cold), then makes one dummy compare and three judged compares. The step's result is the majority of the three.
+3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, then makes one dummy compare and three judged compares. The step's result is the majority of the three. The 150 ns cover a band change while a band is already on, so that the detector is biased: the enable bench's slowest such transition takes 37.8 ns (enable_lo at ss_hot), and the function benches, whose tests begin from BOTH, read det after each step's change with no wrong decision. The LO step begun from HI alone is not yet a case of a bench (the open list). The 150 ns do not cover a wake from standby, which the sequencer waits out before the first step (below).
 
 DEC returns to zero in every reset of the latch, so it is read while CLK is high. A compare that does not regenerate leaves DEC low, which reads as a fail in a step that expects a pass, and it can never repeat the decision before it.
 
@@ -66,11 +66,11 @@ The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 
 
 The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. In both benches the sequencer below runs the steps (rtl/selftest.sv in Icarus through ngspice's d_cosim, built by `make cosim`), with its enables and latch clock on the macro's pins through 80 ps edges and 50 ohm, and the tester reads its result bits at done. The tester's part is the calibration, one DC level on VTH, the tones and a start pulse.
 
-A test may also begin from standby, with both user enables low. Two more benches start the whole macro at its standby operating point and run the sequence from there: function_standby with both tones (row selftest_standby, which expects 111) and function_standby_hi with the 5.25 GHz tone alone, which is what a dead low band gives (row selftest_standby_hi, which expects 110). Since Icarus runs its image only once in a process and the test must start at the standby operating point, these two benches find V_flip first in a transient of their own without the sequencer, with both bands on, RF off and the tester clocking the latch on the slots that cal would give. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source and stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26, not a bench of the project). The 150 ns wait does not cover that, so the LO step's judged compares read det under VTH, and function_standby_hi reads 111 at ss_hot and ss_cold (section Results). The row selftest_standby_hi and the logic bench's row logic_wake (below) are in the open list until the sequencer or the detector is changed.
+A test may also begin from standby, with both user enables low. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source and stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26, not a bench of the project). So a test whose start finds no band on for the last 400 ns first turns the low band on and waits until it has been on that long (WAKE in the sequencer below), so that its first step begins 430 to 460 ns after EN_LO rises (440 ns in the benches) and its judged compares at least 620 ns after. Two more benches start the whole macro at its standby operating point and run the sequence from there: function_standby with both tones (row selftest_standby, which expects 111) and function_standby_hi with the 5.25 GHz tone alone, which is what a dead low band gives (row selftest_standby_hi, which expects 110). Since Icarus runs its image only once in a process and the test must start at the standby operating point, these two benches find V_flip first in a transient of their own without the sequencer, with both bands on, RF off and the tester clocking the latch on the slots that cal would give.
 
 ## Self-test sequencer
 
-rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test one clk cycle after the next latch_clk slot (every fourth clk edge, where latch_clk rises when it runs). Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test the user's enables pass straight through, in reset too. The latch clock runs only during a test and while the tester holds cal high for its threshold search. Otherwise latch_clk is held low, because a latch clocked at 25 MHz with both bands off drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives in the design review's run (finding 28), over the standby row's 10 uA. A latch_clk pulse is begun only on its slot and is always completed, so starting and stopping the clock makes no runt pulse.
+rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge on start (through two flip-flops) begins a test one clk cycle after the next latch_clk slot (every fourth clk edge, where latch_clk rises when it runs), once a band has been on for WAKE cycles (40, so 400 ns) without a break. The sequencer reads that through two flip-flops on EN_LO or EN_HI and a counter. A start that finds no band awake sets the first step's enables (EN_LO high, EN_HI low) at once and waits, so the first step of a test begun from standby begins 430 to 460 ns after EN_LO rises, and a test begun just after the user turned a band on waits out the rest of WAKE. Each step sets the enables, waits SETTLE cycles (14, so the dummy compare rises 150 ns into the step), fires the dummy compare and three judged compares 40 ns apart, and keeps the majority of the three in result. DEC is taken 10 ns after each judged rise, while the latch holds its decision, and passes two flip-flops first. A step takes 320 ns and a test 960 ns, after which done rises and stays high until the next start. Outside a test and its wake the user's enables pass straight through, in reset too. The latch clock runs only during a test and while the tester holds cal high for its threshold search. Otherwise latch_clk is held low, because a latch clocked at 25 MHz with both bands off drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives in the design review's run (finding 28), over the standby row's 10 uA. A latch_clk pulse is begun only on its slot and is always completed, so starting and stopping the clock makes no runt pulse.
 
 | Pin | Direction | Use |
 |---|---|---|
@@ -85,7 +85,7 @@ rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge 
 | result[2:0] | out | bit 0 LO, bit 1 HI, bit 2 BOTH, 1 for a band that pulled det below VTH |
 | done | out | high once a test has ended |
 
-The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. The model also holds det under VTH after a wake from standby, as the transistors do at ss_cold: det falls with a time constant of 1 us while both bands are off, and after a wake from the standby operating point it reads under VTH for 370 ns, or for the part of that time that the standby's length gives. Four tests begun after 5 us of standby (the 5.25 GHz tone alone, a dead low band with both tones, RF off, and a good part with both tones) count their failed checks apart as `wake_failures` (the project's row logic_wake). The first three read the LO step as a pass and fail, since the judged compares come before det has recovered. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
+The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. The model also holds det under VTH after a wake from standby, as the transistors do at ss_cold: det falls with a time constant of 1 us while both bands are off, and after a wake from the standby operating point it reads under VTH for 370 ns, or for the part of that time that the standby's length gives. Four tests begun after 5 us of standby (the 5.25 GHz tone alone, a dead low band with both tones, RF off, and a good part with both tones) count their failed checks apart as `wake_failures` (the project's row logic_wake). The testbench expects every test whose start finds no band on for WAKE cycles to set EN_LO high and EN_HI low and to begin its first step only WAKE cycles after the band came on, rounded to the next slot. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
 
 ## Model and measurement
 
@@ -104,7 +104,7 @@ The measurement is a small package, python/wadband/ (measure.py and spice.py), i
 
 Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit b02bc52 with an empty HOME (2026-12-26, verdict SIGNOFF OPEN, with the two open rows below), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every row is met at every corner except two rows of tests begun from standby, which are in the open list: selftest_standby_hi reads 111 where 110 is expected at ss_hot and ss_cold, one wrong step result at each (section Self-test), and logic_wake counts 6 failed checks. A good part tested from standby read 111 at every corner (selftest_standby). The sequencer's other rows are met: the logic bench found no failure in its other checks (2038 in all, with those of logic_wake) and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches, whose tests begin with both bands on, and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
+On the extracted core every row was met at every corner in that run except two rows of tests begun from standby, which the sequencer's wake (section Self-test sequencer) has mended since: selftest_standby_hi read 111 where 110 is expected at ss_hot and ss_cold, and logic_wake counted 6 failed checks. With the wake, function_standby_hi reads 110 and function_standby 111 at tt, ss_hot, ss_cold and ff_cold, and logic_wake counts no failed check (`signoff sim signoff/wadband.toml function_standby_hi function_standby logic`, 2026-12-26); the table is still that of commit b02bc52. The sequencer's other rows are met: the logic bench found no failure in its other checks (2038 in all, with those of logic_wake) and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches, whose tests begin with both bands on, and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
 Figures from the sign-off run of CI on a clean clone of commit b02bc52 (2026-12-26).
