@@ -102,12 +102,12 @@ The measurement is a small package, python/wadband/ (measure.py and spice.py), i
 
 ## Results
 
-Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit b02bc52 with an empty HOME (2026-12-26, verdict SIGNOFF OPEN, with the two open rows below), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
+Every row of the specification and every row that the project adds is in the table. The figures come from the sign-off run of CI (`.ci/run`) on a clean clone of commit 8aebf01 with an empty HOME (2026-12-26, verdict SIGNOFF PASS), on the extracted core. The tt column is the bench's run at tt (or the range of its mismatch samples there), and the worst figure is the one nearest the limit over the four corners and samples. The detector rows and the *_mismatch rows take 8 mismatch samples at each corner. The schematic columns of earlier tables came from runs before the latch's return-to-zero output and are left out.
 
-On the extracted core every row was met at every corner in that run except two rows of tests begun from standby, which the sequencer's wake (section Self-test sequencer) has mended since: selftest_standby_hi read 111 where 110 is expected at ss_hot and ss_cold, and logic_wake counted 6 failed checks. With the wake, function_standby_hi reads 110 and function_standby 111 at tt, ss_hot, ss_cold and ff_cold, and logic_wake counts no failed check (`signoff sim signoff/wadband.toml function_standby_hi function_standby logic`, 2026-12-26); the table is still that of commit b02bc52. The sequencer's other rows are met: the logic bench found no failure in its other checks (2038 in all, with those of logic_wake) and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.095 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches, whose tests begin with both bands on, and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
+On the extracted core every row is met at every corner. A test begun from standby read 110 with the 5.25 GHz tone alone, which a dead low band gives (selftest_standby_hi), and 111 with both tones (selftest_standby), at every corner, since the sequencer waits for the detector after a wake (section Self-test). The sequencer's rows are met: the logic bench found no failure in its 2038 checks, those of the tests begun from standby (logic_wake) among them, and no unknown output after reset, and the stock flow left no routing or antenna violation with a worst slack of 0.0903 ns (a hold path at the fast corner). The closest margins are limit_shift_hi (7.08 against 7.5 mV at ss_cold), limit_shift_lo (5.48 against 6.0 mV at ss_cold) and the 0.1 to 20 GHz stability factor (1.018 against 1.0 at ff_cold). With the sequencer acting in both function benches, whose tests begin with both bands on, and VTH held, the self-test made no wrong decision at any corner, and its smallest margin was 5.06 mV (ss_hot, the 2.14 GHz tone alone). The eight planted faults were each caught in the same run, on the extracted core: `hi_match_lowpass` by hi_rejection (10.4 to 10.7 dB), `enables_crossed` by selectable_m1_on and `hi_enable_dead` by selectable_m2_off (both with the layout patched as well and rebuilt by `make extracted`), `lo_degeneration_tenfold` by selftest (its 2.14 GHz tone gain 5.2 to 6.4 dB, one wrong step result at every corner), `latch_no_regeneration` by selftest (no flip in the threshold search, so the part is rejected, 6 wrong step results at every corner), `hi_gate_coil_tenfold` by fadd_lo (F_add over the selectable F 0.91 to 1.12), `model_load_loss_slip` by model_band_lo (3.24 to 4.61 dB), and `majority_of_two` by logic (6 failed checks).
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Figures from the sign-off run of CI on a clean clone of commit b02bc52 (2026-12-26).
+Figures from the sign-off run of CI (`.ci/run`) on a clean clone of commit 8aebf01 with an empty HOME (2026-12-26, verdict SIGNOFF PASS).
 
 | Row | Limit | tt | Worst | Where | Met |
 |---|---|---|---|---|---|
@@ -131,12 +131,12 @@ Figures from the sign-off run of CI on a clean clone of commit b02bc52 (2026-12-
 | self-checking sequencer testbench around the model (logic) | 0 checks max | 0 checks | 0 checks | tt | yes |
 | outputs unknown after reset, in Icarus (reset) | 0 outputs max | 0 outputs | 0 outputs | tt | yes |
 | routing and antenna violations of the sequencer after the stock flow (routed) | 0 violations max | 0 violations | 0 violations | tt | yes |
-| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | 0.0949 ns | 0.0949 ns | tt | yes |
+| worst setup or hold slack at the slow and fast corners, 5 percent derate (slack) | 0 ns min | 0.0903 ns | 0.0903 ns | tt | yes |
 | IIP3 at 2.14 GHz (iip3_lo, stretch) | -10 dBm min | -3.942 dBm | -6.754 dBm | ss_hot | yes |
 | NF at 2.14 GHz, concurrent, from .noise (nf_lo_stretch, stretch) | 4 dB max | 2.046 dB | 2.506 dB | ss_hot | yes |
 | wrong latch decisions over the low, high and both steps with the 2.14 GHz tone alone and with the 5.25 GHz tone alone (selftest_single) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
 | wrong latch decisions over the low, high and both steps of a test begun at the standby operating point (both user enables low), both tones (selftest_standby) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
-| wrong latch decisions over the low, high and both steps of a test begun at the standby operating point (both user enables low), the 5.25 GHz tone alone, which a dead low band gives (selftest_standby_hi) | 0 decisions max | 0 decisions | 1 decisions | ss_hot | no |
+| wrong latch decisions over the low, high and both steps of a test begun at the standby operating point (both user enables low), the 5.25 GHz tone alone, which a dead low band gives (selftest_standby_hi) | 0 decisions max | 0 decisions | 0 decisions | tt | yes |
 | EN_LO rising to the 2.14 GHz gain within 0.5 dB of settled, EN_HI high (enable_lo) | 50 ns max | 30.37 ns | 37.85 ns | ss_hot | yes |
 | EN_HI rising to the 5.25 GHz gain within 0.5 dB of settled, EN_LO high (enable_hi) | 50 ns max | 27.55 ns | 35.17 ns | ss_hot | yes |
 | EN_LO rising with EN_HI low, from standby to the 2.14 GHz gain within 0.5 dB of settled (wake_lo) | 100 ns max | 54.67 ns | 67.75 ns | ss_hot | yes |
@@ -173,7 +173,7 @@ Figures from the sign-off run of CI on a clean clone of commit b02bc52 (2026-12-
 | F_add at 2.14 GHz over the selectable F, both from .noise on the fitted blocks; 0.259 is 10^(1/10) - 1, the most that the 1 dB penalty limit of the specification allows (fadd_lo) | 0.259  max | 0.05711 | 0.06559 | ss_hot | yes |
 | model against transistors, worst S21 difference from 2110 to 2170 MHz, concurrent (model_band_lo) | 1 dB max | 0.01824 dB | 0.02667 dB | ff_cold | yes |
 | model against transistors, worst S21 difference from 5150 to 5350 MHz, concurrent (model_band_hi) | 1 dB max | 0.07055 dB | 0.07111 dB | ff_cold | yes |
-| failed checks of the sequencer testbench's tests begun after 5 us of standby, det recovering as on the transistors at ss_cold (logic_wake) | 0 checks max | 6 checks | 6 checks | tt | no |
+| failed checks of the sequencer testbench's tests begun after 5 us of standby, det recovering as on the transistors at ss_cold (logic_wake) | 0 checks max | 0 checks | 0 checks | tt | yes |
 <!-- end of results table -->
 The coils and load capacitors were centred on the extraction of the drawn core, whose wiring adds more capacitance than the schematic's estimates, so on the schematic the input matches are weaker (S11 -9.3 dB at 2.14 GHz and -9.8 dB at 5.25 GHz at worst) than on the extracted core (-12.3 and -11.6 dB at worst; design notes, section Drawn core).
 
@@ -207,7 +207,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-CI on a clean clone of commit b02bc52 with an empty HOME (2026-12-26, 05:44 to 06:39, 8 cores; verdicts SIGNOFF PASS for the core and SIGNOFF OPEN for the macro) took 54.9 minutes: 2473 s for the macro's rows and 767 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. The det bench's 32 mismatch runs filled the 32 slots for the first 720 s, so the long transients (function, function_single, enable and the two benches from standby, at four corners each) began after them and shared the cores until about 2440 s, each taking 1300 to 1750 s. The two benches from standby are eight runs of about 300 s each when few runs share the machine (`signoff sim ... -j 3` and `-j 4`, 2026-12-26). CI of commit 904ba15, without them, took 23.4 minutes on the host of 2026-12-25 (1053 s and 306 s), and CI runs of nearly the same benches took 58.3 minutes for commit dbc8959 (2701 s and 721 s) and 45.0 minutes for commit 5eb94c2 on the hosts of earlier sessions, so CI's time depends on the host by more than two times, and the 30 minutes that CI is meant to stay under are not met on this host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 21 s in its checks.
+CI on a clean clone of commit 8aebf01 with an empty HOME (2026-12-26, 09:33 to 10:13, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 39.3 minutes: 1879 s for the macro's rows and 428 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. The det bench's 32 mismatch runs filled the 32 slots for the first 560 s, so the long transients (function, function_single, enable and the two benches from standby, at four corners each) began after them and shared the cores until about 1870 s, each taking 1170 to 1350 s. CI of commit b02bc52 took 54.9 minutes earlier on the same day (2473 s and 767 s), and the CI run of commit c579ae9 that landed it took 70.7 minutes. CI of commit 904ba15, without them, took 23.4 minutes on the host of 2026-12-25 (1053 s and 306 s), and CI runs of nearly the same benches took 58.3 minutes for commit dbc8959 (2701 s and 721 s) and 45.0 minutes for commit 5eb94c2 on the hosts of earlier sessions, so CI's time depends on the host by more than two times, and the 30 minutes that CI is meant to stay under are not met on this host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 21 s in its checks.
 
 ## Open items
 
