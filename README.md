@@ -58,7 +58,7 @@ The test power is -30 dBm into each driven input. The detector sees 0.61 of the 
 
 1. The tester finds the idle detector level through the latch: RF off, both bands on, the latch clock asked of the sequencer through cal, VTH bisected from 0.40 to 0.90 V over 13 settings, one compare each, in one transient, until DEC flips. The flip point V_flip carries the latch offset, so the offset cancels.
 2. It sets VTH to V_flip - 9.5 mV and holds it there for the whole sequence.
-3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, then makes one dummy compare and three judged compares. The step's result is the majority of the three. The 150 ns cover a band change while a band is already on, so that the detector is biased: the enable bench's slowest such transition takes 37.8 ns (enable_lo at ss_hot), and the function benches, whose tests begin from BOTH, read det after each step's change with no wrong decision. The LO step begun from HI alone is not yet a case of a bench (the open list). The 150 ns do not cover a wake from standby, which the sequencer waits out before the first step (below).
+3. It drives the test tones and steps LO (EN_LO high, EN_HI low), HI (the reverse) and BOTH (both high), 320 ns a step, with the latch clock at 25 MHz. Each step waits 150 ns, then makes one dummy compare and three judged compares. The step's result is the majority of the three. The 150 ns cover a band change while a band is already on, so that the detector is biased: the enable bench's slowest such transition takes 37.8 ns (enable_lo at ss_hot, section Results), and the function benches, whose tests begin from BOTH, read det after each step's change with no wrong decision. The LO step begun from HI alone is not yet a case of a bench (the open list). The 150 ns do not cover a wake from standby, which the sequencer waits out before the first step (below).
 
 DEC returns to zero in every reset of the latch, so it is read while CLK is high. A compare that does not regenerate leaves DEC low, which reads as a fail in a step that expects a pass, and it can never repeat the decision before it.
 
@@ -66,7 +66,7 @@ The 9.5 mV below V_flip is the larger of the two limit-shift rows (7.5 mV for a 
 
 The function bench runs the sequence with RF off and with both tones, and function_single with each tone alone (rows selftest and selftest_single). Two planted faults must fail the self-test row. `lo_degeneration_tenfold` (Ls1 of 3.5 nH in place of 0.35 nH) takes the 2.14 GHz band under 8 dB, and `latch_no_regeneration` (the latch's tail device with its drain on a misspelt net) leaves every compare without a decision, so the threshold search finds no flip and the part is rejected. In both benches the sequencer below runs the steps (rtl/selftest.sv in Icarus through ngspice's d_cosim, built by `make cosim`), with its enables and latch clock on the macro's pins through 80 ps edges and 50 ohm, and the tester reads its result bits at done. The tester's part is the calibration, one DC level on VTH, the tones and a start pulse.
 
-A test may also begin from standby, with both user enables low. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source and stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26, not a bench of the project). So a test whose start finds no band on for the last 400 ns first turns the low band on and waits until it has been on that long (WAKE in the sequencer below), so that its first step begins 430 to 460 ns after EN_LO rises (440 ns in the benches) and its judged compares at least 620 ns after. Two more benches start the whole macro at its standby operating point and run the sequence from there: function_standby with both tones (row selftest_standby, which expects 111) and function_standby_hi with the 5.25 GHz tone alone, which is what a dead low band gives (row selftest_standby_hi, which expects 110). Since Icarus runs its image only once in a process and the test must start at the standby operating point, these two benches find V_flip first in a transient of their own without the sequencer, with both bands on, RF off and the tester clocking the latch on the slots that cal would give.
+A test may also begin from standby, with both user enables low. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source and stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26, not a bench of the project). So a test whose start finds no band that has been on for the last 400 ns first turns the low band on and waits until it has been on that long (WAKE in the sequencer below), so that its first step begins 430 to 460 ns after EN_LO rises (440 ns in the benches) and its judged compares at least 620 ns after. Two more benches start the whole macro at its standby operating point and run the sequence from there: function_standby with both tones (row selftest_standby, which expects 111) and function_standby_hi with the 5.25 GHz tone alone, which is what a dead low band gives (row selftest_standby_hi, which expects 110). Since Icarus runs its image only once in a process and the test must start at the standby operating point, these two benches find V_flip first in a transient of their own without the sequencer, with both bands on, RF off and the tester clocking the latch on the slots that cal would give.
 
 ## Self-test sequencer
 
@@ -85,7 +85,7 @@ rtl/selftest.sv (module `selftest`) runs the three steps on chip. A rising edge 
 | result[2:0] | out | bit 0 LO, bit 1 HI, bit 2 BOTH, 1 for a band that pulled det below VTH |
 | done | out | high once a test has ended |
 
-The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. The model also holds det under VTH after a wake from standby, as the transistors do at ss_cold: det falls with a time constant of 1 us while both bands are off, and after a wake from the standby operating point it reads under VTH for 370 ns, or for the part of that time that the standby's length gives. Four tests begun after 5 us of standby (the 5.25 GHz tone alone, a dead low band with both tones, RF off, and a good part with both tones) count their failed checks apart as `wake_failures` (the project's row logic_wake). The testbench expects every test whose start finds no band on for WAKE cycles to set EN_LO high and EN_HI low and to begin its first step only WAKE cycles after the band came on, rounded to the next slot. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
+The `logic` bench (scripts/logic.py) runs two testbenches in Icarus. benches/logic/selftest_tb.sv checks the sequencer against a behavioural model of the macro's DEC response (good part, one band dead, one band near the threshold with split votes, DEC stuck high or low, a latch that never decides) and prints `failures`. It also checks that latch_clk stays low after reset with no test and cal low, runs on every slot while cal is high, stops once cal falls, and rises only on its slots. The model also holds det under VTH after a wake from standby, as the transistors do at ss_cold: det falls with a time constant of 1 us while both bands are off, and after a wake from the standby operating point it reads under VTH for 370 ns, or for the part of that time that the standby's length gives. Four tests begun after 5 us of standby (the 5.25 GHz tone alone, a dead low band with both tones, RF off, and a good part with both tones) count their failed checks apart as `wake_failures` (the project's row logic_wake). The testbench expects every test whose start finds no band that has been on for WAKE cycles to set EN_LO high and EN_HI low and to begin its first step only WAKE cycles after the band came on, rounded to the next slot. benches/logic/selftest_reset_tb.sv holds DEC unknown through and after reset, with cal low and then high, and prints `unknown_outputs`. The planted fault `majority_of_two` (the third judged compare left out of the vote) must fail the row logic. The `flow` bench (flow/run.py) takes the sequencer through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 percent derate in flow/selftest.sdc, and reads the routed violations and the worst slack from the flow's own reports.
 
 ## Model and measurement
 
@@ -207,7 +207,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every 
 
 ## Run time
 
-CI on a clean clone of commit 8aebf01 with an empty HOME (2026-12-26, 09:33 to 10:13, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 39.3 minutes: 1879 s for the macro's rows and 428 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. The det bench's 32 mismatch runs filled the 32 slots for the first 560 s, so the long transients (function, function_single, enable and the two benches from standby, at four corners each) began after them and shared the cores until about 1870 s, each taking 1170 to 1350 s. CI of commit b02bc52 took 54.9 minutes earlier on the same day (2473 s and 767 s), and the CI run of commit c579ae9 that landed it took 70.7 minutes. CI of commit 904ba15, without them, took 23.4 minutes on the host of 2026-12-25 (1053 s and 306 s), and CI runs of nearly the same benches took 58.3 minutes for commit dbc8959 (2701 s and 721 s) and 45.0 minutes for commit 5eb94c2 on the hosts of earlier sessions, so CI's time depends on the host by more than two times, and the 30 minutes that CI is meant to stay under are not met on this host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 21 s in its checks.
+CI on a clean clone of commit d5889d7 with an empty HOME (2026-12-26, 10:26 to 11:02, 8 cores; verdicts SIGNOFF PASS for the core and for the macro) took 35.0 minutes: 1625 s for the macro's rows and 446 s for its eight planted faults, while `make sim` ran on its own clean checkout beside them. The det bench's 32 mismatch runs filled the 32 slots for the first 450 s, so the long transients (function, function_single, enable and the two benches from standby, at four corners each) began after them and shared the cores until about 1620 s, each taking 1030 to 1200 s. On the same host CI took 39.3 minutes for commit 8aebf01 (1879 s and 428 s) and 54.9 minutes for commit b02bc52 (2473 s and 767 s), and the CI run of commit c579ae9 that landed the benches from standby took 70.7 minutes. CI of commit 904ba15, without the benches from standby, took 23.4 minutes on the host of 2026-12-25 (1053 s and 306 s), and CI runs of nearly the same benches took 58.3 minutes for commit dbc8959 (2701 s and 721 s) and 45.0 minutes for commit 5eb94c2 on the hosts of earlier sessions, so CI's time depends on the host by more than two times, and the 30 minutes that CI is meant to stay under are not met on this host. `make signoff` passes -j 32, four cores for each of the eight faults, so the spec phase runs about four ngspice runs a core, and each long bench's time-out (45 and 60 minutes) allows for that; a CI of commit 68c2750 stopped red after 55.9 minutes when four runs passed the earlier time-outs of 15 and 20 minutes. Alone at tt, beside at most seven other runs, the function bench took 674 s, function_single 631 s, enable 635 s, large_signal 304 s, compress 301 s, a det sample 160 to 190 s and iip3 185 s of CPU (`signoff sim ... --corner tt --samples 0 -j 1`, 2026-12-25, the benches of commit 286bce2), so the detector's 32 mismatch runs, the self-test benches (also rerun at four corners for each of the two self-test faults) and the enable bench take most of the time. A looser step limit and KLU were tried and not kept (design notes, section Self-test bench). In the same CI, `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's row and its layout fault) spent 21 s in its checks.
 
 ## Open items
 

@@ -68,7 +68,7 @@ Short notes on what failed during design, why, and what we changed. Figures come
 
 - **The latch clock ran in standby.** The sequencer clocked the latch at clk/4 whenever it was out of reset, so that the tester's threshold search could use the clock outside a test. A macro left in standby by its user was then clocked at 25 MHz with both bands off, which drew 4.86 uA at tt and 12.57 uA at ff, 85 C, 1.08 V with wcs passives (the design review's run, finding 28) against the standby row's 10 uA. The open_enables bench held CLK at 0 and never saw that state. latch_clk is now a register that runs only while a test is under way or while the tester holds the new input cal high (through two flip-flops), and a pulse is begun only on its slot and always completed. The function benches hold cal high through the search, so the first latch_clk rise moved from 15 to 55 ns, and check that CLK stays low at the slot before each sequence, when neither a test nor cal asks for it.
 
-- **A test begun from standby passed a dead low band.** The function benches hold both user enables high, so every test there began from BOTH, with the detector biased. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source through its 0.5 pF drain and 4 pF filter capacitors, and it stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26). SETTLE came from the enable bench's wake_lo (67.8 ns at most), which reads the gain at RFOUT and not det, so the LO step's judged compares, 190 to 270 ns after the edge, still read det under VTH. The new bench function_standby_hi begins the test at the standby operating point with the 5.25 GHz tone alone and reads 111 in place of 110 at ss_hot (det 75.6, 12.6 and 1.2 mV under its idle level at the three judged compares) and at ss_cold (320, 229 and 143 mV, det 0.424 to 0.601 V against VTH 0.736 V), while tt and ff_cold read 110 (`signoff sim signoff/wadband.toml function_standby_hi --corner X`, 2026-12-26). The logic bench's model let a band settle half of SETTLE after its enable, so its starts from standby passed as well. Its model now holds det under VTH for up to 370 ns after a wake, and its four tests begun after 5 us of standby failed 6 checks (row logic_wake). Fix in the sequencer, which leaves the core, the detector's standby current and the layout as they were: two flip-flops and a counter (WAKE, 40 cycles) read how long EN_LO or EN_HI has been on, and a start that finds no band on for 400 ns sets EN_LO high and EN_HI low at once and waits until it has, so from standby the first step begins 430 to 460 ns after EN_LO rises (440 ns in the benches, where the judged compares come 630 to 710 ns after it). The 150 ns of SETTLE now only cover band changes while a band is on. function_standby_hi then reads 110 at tt, ss_hot, ss_cold and ff_cold, with det within 0.05 to 0.15 mV of its idle level at the LO step's judged compares and 9.35 mV of margin at least (ss_cold), and function_standby reads 111 at all four with 5.16 mV of margin at least (ss_hot) (`signoff sim signoff/wadband.toml function_standby_hi function_standby`, 2026-12-26). The logic bench then counts no failed check in logic_wake.
+- **A test begun from standby passed a dead low band.** The function benches hold both user enables high, so every test there began from BOTH, with the detector biased. In standby the detector's bias is off and det sits at VSS. After EN_LO rises, det climbs back on the detector's 25 uA source through its 0.5 pF drain and 4 pF filter capacitors, and it stays more than 9.5 mV under its idle level for 173 ns at tt, 234 ns at ss_hot and 370 ns at ss_cold (scratch runs of the macro on the extracted core with EN_LO rising from the standby operating point, 2026-12-26). SETTLE came from the enable bench's wake_lo (67.8 ns at most), which reads the gain at RFOUT and not det, so the LO step's judged compares, 190 to 270 ns after the edge, still read det under VTH. The new bench function_standby_hi begins the test at the standby operating point with the 5.25 GHz tone alone and reads 111 in place of 110 at ss_hot (det 75.6, 12.6 and 1.2 mV under its idle level at the three judged compares) and at ss_cold (320, 229 and 143 mV, det 0.424 to 0.601 V against VTH 0.736 V), while tt and ff_cold read 110 (`signoff sim signoff/wadband.toml function_standby_hi --corner X`, 2026-12-26). The logic bench's model let a band settle half of SETTLE after its enable, so its starts from standby passed as well. Its model now holds det under VTH for up to 370 ns after a wake, and its four tests begun after 5 us of standby failed 6 checks (row logic_wake). Fix in the sequencer, which leaves the core, the detector's standby current and the layout as they were: two flip-flops and a counter (WAKE, 40 cycles) read how long EN_LO or EN_HI has been on, and a start that finds no band that has been on for 400 ns sets EN_LO high and EN_HI low at once and waits until it has, so from standby the first step begins 430 to 460 ns after EN_LO rises (440 ns in the benches, where the judged compares come 630 to 710 ns after it). The 150 ns of SETTLE now only cover band changes while a band is on. function_standby_hi then reads 110 at tt, ss_hot, ss_cold and ff_cold, with det within 0.05 to 0.15 mV of its idle level at the LO step's judged compares and 9.35 mV of margin at least (ss_cold), and function_standby reads 111 at all four with 5.16 mV of margin at least (ss_hot) (`signoff sim signoff/wadband.toml function_standby_hi function_standby`, 2026-12-26). The logic bench then counts no failed check in logic_wake.
 
 ## Drawn core
 
